@@ -1,0 +1,10 @@
+idle: the macro's draw from VO between the end of one cycle and the next edge
+.include cells/boost_ctl.sp
+.param vi=0.2 code=32 t_edge=1u
+.include benches/offchip.inc
+.tran 10n {t_edge+100u} 0 10n uic
+.control
+run
+wrdata waves.txt v(clk) v(lsmon) v(xdut.act) v(xdut.xps.hsg) i(vil) v(vo) i(vsto) v(vi) v(lx) v(xdut.done) i(vmac)
+.endc
+.end

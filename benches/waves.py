@@ -1,0 +1,190 @@
+"""Figures of the converter benches from the waveforms their decks write.
+
+Each deck writes waves.txt (ngspice wrdata: one time column before each vector)
+with the vectors in SIGNALS order; `python3 benches/waves.py BENCH` prints the
+bench's figures as `name = number`.
+"""
+import os
+import sys
+
+import numpy as np
+
+SIGNALS = ["clk", "lsmon", "act", "hsg", "il", "vo", "ist", "vi", "lx", "done", "imac"]
+PERIOD = 100e-6
+
+
+class WaveError(Exception):
+    pass
+
+
+def load(path, names=SIGNALS):
+    if not os.path.exists(path):
+        raise WaveError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise WaveError(f"unreadable waveform file {path}: {err}") from err
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 10:
+        raise WaveError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
+                        f"expected {2 * len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    waves = {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+    waves["t"] = time
+    return waves
+
+
+def crossings(t, x, level, edge):
+    """Interpolated times where x crosses level, rising or falling."""
+    above = x > level
+    if edge == "rise":
+        idx = np.where(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        idx = np.where(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(edge)
+    frac = (level - x[idx]) / (x[idx + 1] - x[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def integral(t, y, t1, t2):
+    """Trapezoidal integral of y from t1 to t2, interpolating the ends."""
+    if not (t[0] <= t1 < t2 <= t[-1]):
+        raise WaveError(f"window {t1:g} to {t2:g} s outside the run {t[0]:g} to {t[-1]:g} s")
+    inside = (t > t1) & (t < t2)
+    ts = np.concatenate(([t1], t[inside], [t2]))
+    ys = np.concatenate(([np.interp(t1, t, y)], y[inside], [np.interp(t2, t, y)]))
+    return float(np.sum(0.5 * (ys[1:] + ys[:-1]) * np.diff(ts)))
+
+
+def average(t, y, t1, t2):
+    return integral(t, y, t1, t2) / (t2 - t1)
+
+
+def efficiency(w, t1, t2):
+    """Energy into storage (net of the controller's draw) over energy from V_I."""
+    e_in = integral(w["t"], w["vi"] * w["il"], t1, t2)
+    e_out = integral(w["t"], w["vo"] * w["ist"], t1, t2)
+    if e_in <= 0:
+        raise WaveError(f"no input energy between {t1:g} and {t2:g} s")
+    return 100.0 * e_out / e_in, e_in, e_out
+
+
+def periods(w, vdd):
+    """One record per CLK period: its cycles, T_ON, I_P, zero-detect error and charge."""
+    t = w["t"]
+    half = vdd / 2
+    edges = crossings(t, w["clk"], half, "rise")
+    if len(edges) == 0:
+        raise WaveError("no CLK edge in the run")
+    ls_on = crossings(t, w["lsmon"], half, "rise")
+    ls_off = crossings(t, w["lsmon"], half, "fall")
+    act_end = crossings(t, w["act"], half, "fall")
+    hs_off = crossings(t, w["hsg"], half, "rise")
+    done = crossings(t, w["done"], half, "rise")
+    records = []
+    for k, start in enumerate(edges):
+        end = start + PERIOD
+        whole = end <= t[-1] + 1e-9
+        end = min(end, t[-1])
+        if end - start < 1e-9:
+            break
+        inside = lambda times: [x for x in times if start <= x < end]
+        ons, offs, ends = inside(ls_on), inside(ls_off), inside(act_end)
+        window = (t >= start) & (t < end)
+        rec = {
+            "edge": start,
+            "whole": whole,
+            "cycles": min(len(ons), len(ends)),
+            "ls_pulses": len(ons),
+            "ends": len(ends),
+            "t_on": [b - a for a, b in zip(ons, offs)],
+            "t_phi1": [d - start for d in inside(done)][:1],
+            "ip": float(np.max(w["il"][window])),
+            "charge": integral(t, w["ist"], start, end),
+        }
+        hs = inside(hs_off)
+        rec["i_off"] = [float(np.interp(x, t, w["il"])) for x in hs]
+        if ends:
+            after = (t > ends[0]) & (t < end)
+            settled = np.abs(w["lx"][after] - w["vi"][after]) < 0.01
+            # last sample of LX still ringing, counted from the cycle's end
+            late = np.where(~settled)[0]
+            rec["lx_settle"] = float(t[after][late[-1]] - ends[0]) if len(late) else 0.0
+            rec["idle_end"] = ends[0]
+        records.append(rec)
+    return records
+
+
+def bad(rec):
+    return rec["ls_pulses"] != 1 or rec["ends"] != 1 or rec["charge"] <= 0
+
+
+def report(bench, w, vdd):
+    recs = periods(w, vdd)
+    whole = [r for r in recs if r["whole"]]
+    lines = []
+    put = lambda name, value: lines.append(f"{name} = {value:.6g}")
+    for k, r in enumerate(recs, 1):
+        put(f"p{k}_ls_pulses", r["ls_pulses"])
+        put(f"p{k}_cycle_ends", r["ends"])
+        for j, x in enumerate(r["t_on"], 1):
+            put(f"p{k}_t_on{j}_us", x * 1e6)
+        for x in r["t_phi1"]:
+            put(f"p{k}_t_phi1_us", x * 1e6)
+        put(f"p{k}_ip_ma", r["ip"] * 1e3)
+        for x in r["i_off"][:1]:
+            put(f"p{k}_i_off_ma", x * 1e3)
+        put(f"p{k}_charge_nc", r["charge"] * 1e9)
+        if "lx_settle" in r:
+            put(f"p{k}_lx_settle_us", r["lx_settle"] * 1e6)
+    put("vi_mean_mv", 1e3 * average(w["t"], w["vi"], recs[0]["edge"], w["t"][-1]))
+    if bench in ("boost", "efficiency"):
+        # the first period settles the auto-zero capacitors
+        if len(whole) < 2:
+            raise WaveError("fewer than two whole periods")
+        t1, t2 = whole[1]["edge"], whole[-1]["edge"] + PERIOD
+        eta, e_in, e_out = efficiency(w, t1, t2)
+        put("e_in_nj", e_in * 1e9)
+        put("e_out_nj", e_out * 1e9)
+        put("eta_pct", eta)
+        put("ip_ma", whole[1]["ip"] * 1e3)
+    elif bench == "cycles":
+        if len(whole) < 4:
+            raise WaveError("fewer than four whole periods")
+        put("bad_periods", sum(bad(r) for r in whole))
+    elif bench == "zero_detect":
+        if not recs[0]["i_off"]:
+            raise WaveError("the high side never turned off")
+        put("i_off_ma", recs[0]["i_off"][0] * 1e3)
+    elif bench == "idle":
+        r = recs[0]
+        if not r["whole"]:
+            raise WaveError("the run ends before the next edge")
+        if "idle_end" not in r:
+            raise WaveError("the cycle never ended")
+        put("i_ua", 1e6 * average(w["t"], w["imac"], r["idle_end"], r["edge"] + PERIOD))
+        put("i_late_ua", 1e6 * average(w["t"], w["imac"], r["edge"] + 80e-6, r["edge"] + PERIOD))
+    else:
+        raise WaveError(f"unknown bench {bench}")
+    return lines
+
+
+def main(argv):
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    try:
+        lines = report(bench, load(os.path.join(folder, "waves.txt")), vdd)
+    except WaveError as err:
+        print(f"waves: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
