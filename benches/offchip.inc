@@ -6,7 +6,8 @@
 .param v_gen = {vi + 3*e_cycle*10k/vi}
 vgen vg 0 {v_gen}
 rgen vg vi 3
-cin vi 0 100u ic={vi}
+cin vi vi_esr 100u ic={vi}
+rin vi_esr 0 10m
 
 * inductor with its winding resistance; vil reads i_L into LX
 lbst vi lx_l 10u ic=0
@@ -14,12 +15,15 @@ rbst lx_l lx_r 0.1
 vil lx_r lx 0
 
 * storage, starting at V_O; vsto reads the current into it, vmac the macro's draw from VO
-cstore store 0 1m ic={vdd}
+* Both large capacitors carry 10 mohm of ESR: bare, they made Newton take about
+* 20 iterations a timepoint on VO and stop on VI at the low side's turn-on.
+cstore store store_esr 1m ic={vdd}
+resr store_esr 0 10m
 vsto vo store 0
 vmac vo vo_mac 0
 
 * cycle request, 10 kHz, 2 ns edges through 100 ohm
-vclk clk_src 0 pulse(0 {vdd} {t_edge} 2n 2n 50u 100u)
+vclk clk_src 0 pulse(0 {vdd} {t_edge} 2n 2n {clk_high} 100u)
 rclk clk_src clk 100
 
 * reference through 1 kohm

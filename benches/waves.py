@@ -152,10 +152,18 @@ def report(bench, w, vdd):
         put("e_out_nj", e_out * 1e9)
         put("eta_pct", eta)
         put("ip_ma", whole[1]["ip"] * 1e3)
-    elif bench == "cycles":
-        if len(whole) < 4:
-            raise WaveError("fewer than four whole periods")
+    elif bench in ("cycles", "short_clk"):
+        need = 4 if bench == "cycles" else 2
+        if len(whole) < need:
+            raise WaveError(f"fewer than {need} whole periods")
         put("bad_periods", sum(bad(r) for r in whole))
+    elif bench == "powerup":
+        before = w["t"] < recs[0]["edge"]
+        peak = float(np.max(np.abs(w["il"][before])))
+        put("pre_edge_peak_ma", peak * 1e3)
+        first = recs[0]
+        broken = peak > 1e-3 or first["ls_pulses"] != 1 or first["ends"] != 1
+        put("bad", int(broken))
     elif bench == "zero_detect":
         if not recs[0]["i_off"]:
             raise WaveError("the high side never turned off")

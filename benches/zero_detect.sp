@@ -1,8 +1,9 @@
 zero_detect: one cycle at code 32, i_L when the high side turns off
 .include cells/boost_ctl.sp
-.param vi=0.2 code=32 t_edge=1u
+.param vi=0.2 code=32 t_edge=1u clk_high=50u
 .include benches/offchip.inc
-.tran 2n {t_edge+12u} 0 2n uic
+.include benches/guide.inc
+.tran 1n {t_edge+12u} 0 1u uic
 .control
 run
 wrdata waves.txt v(clk) v(lsmon) v(xdut.act) v(xdut.xps.hsg) i(vil) v(vo) i(vsto) v(vi) v(lx) v(xdut.done) i(vmac)

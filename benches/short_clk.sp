@@ -1,0 +1,11 @@
+short_clk: 20 ns CLK pulses still give one whole cycle a period
+.include cells/boost_ctl.sp
+.param vi=0.2 code=32 t_edge=1u clk_high=20n
+.include benches/offchip.inc
+.include benches/guide.inc
+.tran 1n {t_edge+200u+2u} 0 1u uic
+.control
+run
+wrdata waves.txt v(clk) v(lsmon) v(xdut.act) v(xdut.xps.hsg) i(vil) v(vo) i(vsto) v(vi) v(lx) v(xdut.done) i(vmac)
+.endc
+.end

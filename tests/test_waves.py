@@ -1,0 +1,144 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import waves  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.2
+
+
+def square(t, start, width, high=VDD):
+    return np.where((t >= start) & (t < start + width), high, 0.0)
+
+
+def converter(n_periods=2, t_on=1.25e-6, ip=25e-3, t_off=0.25e-6, ip_second=None):
+    """A synthetic run: one triangular inductor pulse per period, storage fed in HS."""
+    stop = 1e-6 + n_periods * waves.PERIOD
+    t = np.linspace(0, stop, int(round(stop / 5e-9)) + 1)
+    w = {name: np.zeros_like(t) for name in waves.SIGNALS}
+    w["t"] = t
+    w["vo"][:] = VDD
+    w["vi"][:] = 0.2
+    w["lx"][:] = 0.2
+    w["hsg"][:] = VDD
+    for k in range(n_periods):
+        edge = 1e-6 + k * waves.PERIOD
+        peak = ip if (ip_second is None or k == 0) else ip_second
+        w["clk"] += square(t, edge, 50e-6)
+        ls = edge + 1.5e-6
+        w["done"] += square(t, ls, 2e-6)
+        w["lsmon"] += square(t, ls, t_on)
+        w["act"] += square(t, edge, 1.5e-6 + t_on + t_off)
+        hs = ls + t_on
+        w["hsg"] -= square(t, hs, t_off)
+        rise = (t >= ls) & (t < hs)
+        fall = (t >= hs) & (t < hs + t_off)
+        w["il"][rise] = peak * (t[rise] - ls) / t_on
+        w["il"][fall] = peak * (1 - (t[fall] - hs) / t_off)
+        w["ist"][fall] = w["il"][fall]
+        w["lx"][fall] = VDD
+    return w
+
+
+def figure(lines, name):
+    found = [float(x.split("=")[1]) for x in lines if x.split("=")[0].strip() == name]
+    assert len(found) == 1, lines
+    return found[0]
+
+
+def test_crossings_find_each_edge_once():
+    t = np.linspace(0, 10, 1001)
+    x = square(t, 2.0, 3.0)
+    assert waves.crossings(t, x, 0.6, "rise") == pytest.approx([2.0], abs=0.02)
+    assert waves.crossings(t, x, 0.6, "fall") == pytest.approx([5.0], abs=0.02)
+
+
+def test_integral_of_a_ramp():
+    t = np.linspace(0, 2, 201)
+    assert waves.integral(t, t, 0.5, 1.5) == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(waves.WaveError):
+        waves.integral(t, t, 1.5, 2.5)
+
+
+def test_periods_read_t_on_and_peak():
+    recs = waves.periods(converter(t_on=1.25e-6, ip=25e-3), VDD)
+    assert len(recs) == 2 and all(r["whole"] for r in recs)
+    assert recs[0]["t_on"] == pytest.approx([1.25e-6], rel=0.01)
+    assert recs[0]["t_phi1"] == pytest.approx([1.5e-6], rel=0.01)
+    assert recs[1]["ip"] == pytest.approx(25e-3, rel=0.01)
+    assert not any(waves.bad(r) for r in recs)
+
+
+def test_peak_is_per_period_in_both_orders():
+    small_first = waves.periods(converter(ip=20e-3, ip_second=30e-3), VDD)
+    large_first = waves.periods(converter(ip=30e-3, ip_second=20e-3), VDD)
+    assert [r["ip"] for r in small_first] == pytest.approx([20e-3, 30e-3], rel=0.01)
+    assert [r["ip"] for r in large_first] == pytest.approx([30e-3, 20e-3], rel=0.01)
+
+
+def test_efficiency_of_a_known_transfer():
+    w = converter(n_periods=2)
+    # storage receives 80% of the input energy, delivered while LX is high
+    e_in = waves.integral(w["t"], w["vi"] * w["il"], 1e-6, 201e-6)
+    e_hs = waves.integral(w["t"], w["vo"] * w["ist"], 1e-6, 201e-6)
+    w["ist"] *= 0.8 * e_in / e_hs
+    eta, _, _ = waves.efficiency(w, 101e-6, 201e-6)
+    assert eta == pytest.approx(80.0, rel=1e-3)
+    w["ist"] *= 0.5
+    assert waves.efficiency(w, 101e-6, 201e-6)[0] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_zero_detect_error_has_its_sign():
+    w = converter(n_periods=1)
+    # the high side turns off 10 ns early, with 1 mA still flowing
+    hs_end = 1e-6 + 1.5e-6 + 1.25e-6 + 0.25e-6
+    w["hsg"][(w["t"] >= hs_end - 10e-9) & (w["t"] < hs_end)] = VDD
+    assert figure(waves.report("zero_detect", w, VDD), "i_off_ma") == pytest.approx(1.0, abs=0.3)
+    w["il"] *= -1
+    assert figure(waves.report("zero_detect", w, VDD), "i_off_ma") == pytest.approx(-1.0, abs=0.3)
+
+
+def test_a_missing_cycle_is_a_bad_period():
+    w = converter(n_periods=4)
+    w["lsmon"][(w["t"] > 201e-6) & (w["t"] < 301e-6)] = 0
+    assert figure(waves.report("cycles", w, VDD), "bad_periods") == 1
+
+
+def test_negative_charge_is_a_bad_period():
+    w = converter(n_periods=4)
+    w["ist"][(w["t"] > 101e-6) & (w["t"] < 201e-6)] *= -1
+    assert figure(waves.report("cycles", w, VDD), "bad_periods") == 1
+
+
+def test_idle_current_starts_at_the_cycle_end():
+    w = converter(n_periods=1)
+    w["imac"][:] = 0.3e-6
+    end = 1e-6 + 1.5e-6 + 1.25e-6 + 0.25e-6
+    # 4 uA for 15 us right after the cycle must show in the average
+    w["imac"][(w["t"] >= end) & (w["t"] < end + 15e-6)] = 4e-6
+    value = figure(waves.report("idle", w, VDD), "i_ua")
+    assert value == pytest.approx(0.3 + 3.7 * 15 / 96, rel=0.02)
+
+
+def test_missing_file_fails():
+    with pytest.raises(waves.WaveError):
+        waves.load(os.path.join(CASES, "no_such_file.txt"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(waves.WaveError):
+        waves.load(os.path.join(CASES, "garbled_waves.txt"))
+
+
+def test_short_file_fails():
+    with pytest.raises(waves.WaveError):
+        waves.load(os.path.join(CASES, "short_waves.txt"))
+
+
+def test_main_exits_nonzero_without_waves(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert waves.main(["waves.py", "boost"]) == 1
