@@ -17,7 +17,7 @@ SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 CLOCK_HALF_PS = 5000
 CLOCK_PHASE_PS = 1730
-MAX_STEP = 50e-9
+MAX_STEP = 1e-6
 
 # The first time step is a tenth of the print step: from 1 ns the macro's uic start fails at ss,
 # and a 1 ns print step makes the run five times slower.
@@ -108,6 +108,7 @@ def search_deck(root, head, netlist, offchip, vdd):
 .include "{root / 'cells/boost_ctl.sp'}"
 .param vi={VI:g} code=32 t_edge={FIRST_EDGE:g}
 {network(offchip, True)}
+.include "{root / 'benches/guide.inc'}"
 
 * logic in Icarus
 Abridge_in [clk lsmon] [request_digital lsmon_digital] threshold_bridge
@@ -140,6 +141,7 @@ def measure_deck(root, head, netlist, offchip, vdd, code):
 .include "{root / 'cells/boost_ctl.sp'}"
 .param vi={VI:g} code={code} t_edge={FIRST_EDGE:g}
 {network(offchip, False)}
+.include "{root / 'benches/guide.inc'}"
 
 .options trtol=1
 
@@ -159,6 +161,13 @@ SPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s
                           r"mismatched|failed to load|no such vector|icarus shim failed", re.I)
 
 
+def harmless_reversal(line):
+    """The Icarus shim reports a time reversal when SPICE cuts a step after the logic ran ahead. The logic
+    cannot step back, so an output lands up to a few tens of ps late; we accept up to 1 ns, a tenth of a count."""
+    found = re.search(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim", line)
+    return bool(found) and float(found[1]) - float(found[2]) < 1e-9
+
+
 def simulate(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -167,7 +176,7 @@ def simulate(folder, name, deck):
     seconds = time.monotonic() - started
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if SPICE_ERRORS.search(line)]
+    errors = [line.strip() for line in log.splitlines() if SPICE_ERRORS.search(line) and not harmless_reversal(line)]
     if done.returncode != 0 or errors:
         fail(f"{name} run failed ({errors[0] if errors else f'exit {done.returncode}'}): see {folder / name}.log")
     return log, seconds

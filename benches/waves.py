@@ -161,9 +161,12 @@ def report(bench, w, vdd):
         before = w["t"] < recs[0]["edge"]
         peak = float(np.max(np.abs(w["il"][before])))
         put("pre_edge_peak_ma", peak * 1e3)
+        put("pre_edge_charge_nc", 1e9 * integral(w["t"], w["ist"], w["t"][0], recs[0]["edge"]))
+        put("act_at_start_v", float(w["act"][0]))
         first = recs[0]
-        broken = peak > 1e-3 or first["ls_pulses"] != 1 or first["ends"] != 1
-        put("bad", int(broken))
+        cycle_broken = first["ls_pulses"] != 1 or first["ends"] != 1
+        put("bad_after_edge", int(cycle_broken))
+        put("bad", int(cycle_broken or peak > 1e-3))
     elif bench == "zero_detect":
         if not recs[0]["i_off"]:
             raise WaveError("the high side never turned off")

@@ -1,0 +1,44 @@
+# boost_ctl: the converter, its benches and its sign-off
+
+PYTHON ?= python3
+BENCH ?= boost
+CORNER ?= tt
+SIM_DIR = build/signoff/boost.sim
+
+.PHONY: boost test sim rtl unit signoff guide clean
+
+# the converter at typical: eta, I_P, each cycle's T_ON, and a plot of i_L and the phases
+boost: rtl
+	signoff sim signoff/boost.toml boost --corner tt
+	$(PYTHON) benches/plot_boost.py $(SIM_DIR).boost/spec/boost/tt_vi_0.2/waves.txt build/boost_tt.png
+
+# what CI runs: unit tests of the project's own code, then every configuration through signoff
+test: unit rtl signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=$$?; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# one bench at one corner while designing
+sim: rtl
+	signoff sim signoff/boost.toml $(BENCH) --corner $(CORNER)
+
+rtl: build/rtl/trim_ctl.vvp
+
+build/rtl/trim_ctl.vvp: rtl/trim_ctl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+guide: benches/guide.inc
+
+benches/guide.inc: benches/make_guide.py
+	$(PYTHON) benches/make_guide.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+# Design failures
+
+Each failure met while building the first cut, with its cause and the fix. Block owners' notes are
+included as they were reported from their own block benches.
+
+## Sequencer and power stage
+
+| failure | cause | fix |
+|---|---|---|
+| The restart pulse stayed high for the whole CLK high time | The one-shot ANDed CLK with its delayed copy instead of its delayed inverse | The NAND takes the slow-stage output (CLK inverted and delayed), so rs lasts one starved delay |
+| Delay line never started, comparators never auto-zeroed | The NAND outputs went through non-inverting buffers, so run, az_ls, sel_ls and az_zd had the wrong polarity | Inverting drivers (seq_drv) after those NANDs |
+| Blanking of only 17 ns | A 0.3/6 um pull-down discharged the 216 fF blanking capacitor faster than estimated | Pull-down lengthened to 16 um, about 60 ns at tt |
+| Power-on clear lasted 0.77 us, close to the benches' first edge | 150 fF on the power-on node | 75 fF, about 0.43 us at tt |
+
+## cmp_az
+
+| failure | cause | fix |
+|---|---|---|
+| Tail transistor in triode at ss_cold | Short NMOS have a higher threshold at ss, 0 C | Wider mirrors, input pair and loads with L of 0.5 um or more |
+| Residual offset sigma 0.85 mV | First-stage gain of only 14 to 18 | The second stage is auto-zeroed on its own coupling capacitor (sigma 0.05 mV) |
+| Crowbar current in the output inverter during auto-zero | out2 rests mid-rail while auto-zeroing | Output NOR that takes az |
+| 77 uA with the bias off and az high | Parking devices fought each other | out2's pull-down also gated by az low |
+| 17 mV of hold droop at ff_hot | Second-stage auto-zero switch leakage | Split switch with its middle held at the common level |
+| Offset followed the gap between out2's auto-zero level and the logic threshold | Low second-stage gain | Narrow second-stage PMOS and a long sink (8/4 um) |
+
+## bias, vi_conv, dly
+
+| failure | cause | fix |
+|---|---|---|
+| Beta multiplier stuck near zero current | The x8 device's drain was on the wrong node | The x8 branch is the PMOS diode side |
+| Bias start-up of 206 ns | The kick node charged through a weak pull-up and the PMOS gate line was heavy | Kick node precharged while off, injection gated by en, smaller PMOS units (74 ns) |
+| Bias off current at ff_hot | The x8 NMOS leaked with vo on its drain | A series NMOS gated by en |
+| OTA could not reach the driver's gate level | A five-transistor PMOS-input OTA cannot swing near vo | Current-mirror OTA |
+| 2 mV systematic offset, 9% g error at 30 mV | Mirror drain voltages differed | Wide-swing cascode mirrors throughout (under 0.2%) |
+| Driver in triode at ss_cold, 300 mV | One cascode gate served both the OTA and the driver | A separate, lower driver cascode gate |
+| Phase margin of 45 deg at 300 mV | Pole at R_G's node and the OTA mirror pole | Smaller mirror devices and a 30 kohm rppd zero with the compensation capacitor |
+
+## Benches and simulation
+
+| failure | cause | fix |
+|---|---|---|
+| About 20 Newton iterations per timepoint, a 60 us idle run over 9 minutes | The bare 1 mF storage made the VO node ill-conditioned | 10 mohm ESR on the storage and the input capacitor |
+| "Timestep too small, trouble with node vi" at the delay line's stage edges, the low side's turn-on or the zero crossing | Steps over about 20 ns ahead of a fast edge; the Sparse solver fails there more rarely than KLU | A timestep guide: breakpoints every 20 ns for 14 us after each edge, 1 us steps between cycles; KLU is not used |
+| Every step held at 1 ns | ngspice caps the step at TSTEP when TMAX is not given | TSTEP 1 ns with an explicit TMAX |
+| The last period was never whole | The first CLK crossing is 1 ns after t_edge, so the run ended before the period did | Runs end 2 us after the last period |
