@@ -6,6 +6,6 @@ cycles: four periods at code 32, each to hold one whole cycle with net charge in
 .tran 1n {t_edge+400u+2u} 0 1u uic
 .control
 run
-wrdata waves.txt v(clk) v(lsmon) v(xdut.act) v(xdut.xps.hsg) i(vil) v(vo) i(vsto) v(vi) v(lx) v(xdut.done) i(vmac)
+wrdata waves.txt v(clk) v(lsmon) v(xdut.act) v(xdut.xps.hsg) i(vil) v(vo) i(vsto) v(vi) v(lx) v(xdut.done) i(vmac) v(xdut.hs_on) v(xdut.zout) v(xdut.xseq.bdone)
 .endc
 .end

@@ -6,6 +6,6 @@ efficiency: V_I 100 mV and code 32 over two periods, the second one measured
 .tran 1n {t_edge+200u+2u} 0 1u uic
 .control
 run
-wrdata waves.txt v(clk) v(lsmon) v(xdut.act) v(xdut.xps.hsg) i(vil) v(vo) i(vsto) v(vi) v(lx) v(xdut.done) i(vmac)
+wrdata waves.txt v(clk) v(lsmon) v(xdut.act) v(xdut.xps.hsg) i(vil) v(vo) i(vsto) v(vi) v(lx) v(xdut.done) i(vmac) v(xdut.hs_on) v(xdut.zout) v(xdut.xseq.bdone)
 .endc
 .end

@@ -15,6 +15,6 @@ powerup: latches in each state at power-up, no conduction before the first edge,
 .tran 1n {t_edge+12u} 0 1u uic
 .control
 run
-wrdata waves.txt v(clk) v(lsmon) v(xdut.act) v(xdut.xps.hsg) i(vil) v(vo) i(vsto) v(vi) v(lx) v(xdut.done) i(vmac)
+wrdata waves.txt v(clk) v(lsmon) v(xdut.act) v(xdut.xps.hsg) i(vil) v(vo) i(vsto) v(vi) v(lx) v(xdut.done) i(vmac) v(xdut.hs_on) v(xdut.zout) v(xdut.xseq.bdone)
 .endc
 .end

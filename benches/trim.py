@@ -106,7 +106,7 @@ def search_deck(root, head, netlist, offchip, vdd):
 {head}
 .include "{netlist}"
 .include "{root / 'cells/boost_ctl.sp'}"
-.param vi={VI:g} code=32 t_edge={FIRST_EDGE:g}
+.param vi={VI:g} code=32 t_edge={FIRST_EDGE:g} clk_high=50u
 {network(offchip, True)}
 .include "{root / 'benches/guide.inc'}"
 
@@ -139,7 +139,7 @@ def measure_deck(root, head, netlist, offchip, vdd, code):
 {head}
 .include "{netlist}"
 .include "{root / 'cells/boost_ctl.sp'}"
-.param vi={VI:g} code={code} t_edge={FIRST_EDGE:g}
+.param vi={VI:g} code={code} t_edge={FIRST_EDGE:g} clk_high=50u
 {network(offchip, False)}
 .include "{root / 'benches/guide.inc'}"
 

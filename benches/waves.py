@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-SIGNALS = ["clk", "lsmon", "act", "hsg", "il", "vo", "ist", "vi", "lx", "done", "imac"]
+SIGNALS = ["clk", "lsmon", "act", "hsg", "il", "vo", "ist", "vi", "lx", "done", "imac", "hs_on", "zout", "blank"]
 PERIOD = 100e-6
 
 
@@ -171,6 +171,18 @@ def report(bench, w, vdd):
         if not recs[0]["i_off"]:
             raise WaveError("the high side never turned off")
         put("i_off_ma", recs[0]["i_off"][0] * 1e3)
+        # ZD recovery: plate on LX to the first 'not zero'; blanking: plate on LX to zd read
+        plate = crossings(w["t"], w["hs_on"], vdd / 2, "rise")
+        recovered = crossings(w["t"], w["zout"], vdd / 2, "rise")
+        read = crossings(w["t"], w["blank"], vdd / 2, "rise")
+        start = [x for x in plate if x > recs[0]["edge"]]
+        if not start:
+            raise WaveError("the ZD plate never moved to LX")
+        after = lambda times: [x - start[0] for x in times if x >= start[0]]
+        if not after(recovered) or not after(read):
+            raise WaveError("no ZD recovery or no end of blanking after the plate moved")
+        put("zd_recovery_ns", after(recovered)[0] * 1e9)
+        put("blanking_ns", after(read)[0] * 1e9)
     elif bench == "idle":
         r = recs[0]
         if not r["whole"]:

@@ -6,6 +6,6 @@ zero_detect: one cycle at code 32, i_L when the high side turns off
 .tran 1n {t_edge+12u} 0 1u uic
 .control
 run
-wrdata waves.txt v(clk) v(lsmon) v(xdut.act) v(xdut.xps.hsg) i(vil) v(vo) i(vsto) v(vi) v(lx) v(xdut.done) i(vmac)
+wrdata waves.txt v(clk) v(lsmon) v(xdut.act) v(xdut.xps.hsg) i(vil) v(vo) i(vsto) v(vi) v(lx) v(xdut.done) i(vmac) v(xdut.hs_on) v(xdut.zout) v(xdut.xseq.bdone)
 .endc
 .end

@@ -85,7 +85,7 @@ xinput_cap sample plate cap_cmim w=25.8u l=25.8u $ 1 pF: kT/C 64 uV and hold dro
 
 * threshold step
 * th_n falls when th rises and pulls the sample node down by about vo/200, 6 mV.
-xthreshold_cap sample th_n cap_cmim w=1.75u l=1.75u $ 4.6 fF with fringe sets V_th near 6 mV
+xthreshold_cap sample th_n cap_cmim w=1.35u l=1.35u $ 2.8 fF with fringe sets V_th near 4 mV, which centres the ZD error for the 10 ns delay
 
 * auto-zero switch, split
 * Two switches in series with the middle held at the common level while open: the

@@ -105,8 +105,8 @@ xlsp2 lsphb lsph vo vss seq_inv
 xhsp1 act lsend hsphb vo vss seq_nand2
 xhsp2 hsphb hsph vo vss seq_inv
 
-* blanking: zd is read 60 ns after the high side starts (twice the comparator's worst recovery)
-xbl1 hsph bnode vo vss seq_slow lslow=16u
+* blanking: zd is read about 60 ns after the high side starts, at least 40 ns at every corner
+xbl1 hsph bnode vo vss seq_slow lslow=20u
 xcbl bnode vss cap_cmim w=12u l=12u
 xbl2 bnode bdone vo vss seq_inv
 xzo zout zoutb vo vss seq_inv

@@ -41,6 +41,10 @@ def converter(n_periods=2, t_on=1.25e-6, ip=25e-3, t_off=0.25e-6, ip_second=None
         w["il"][fall] = peak * (1 - (t[fall] - hs) / t_off)
         w["ist"][fall] = w["il"][fall]
         w["lx"][fall] = VDD
+        # plate on LX 2 ns into HS, 'not zero' 5 ns later, zd read 60 ns after the plate
+        w["hs_on"] += square(t, hs + 2e-9, t_off - 2e-9)
+        w["zout"] += square(t, hs + 7e-9, t_off - 30e-9)
+        w["blank"] += square(t, hs + 62e-9, t_off - 62e-9)
     return w
 
 
@@ -100,6 +104,19 @@ def test_zero_detect_error_has_its_sign():
     assert figure(waves.report("zero_detect", w, VDD), "i_off_ma") == pytest.approx(1.0, abs=0.3)
     w["il"] *= -1
     assert figure(waves.report("zero_detect", w, VDD), "i_off_ma") == pytest.approx(-1.0, abs=0.3)
+
+
+def test_zero_detect_reads_recovery_and_blanking():
+    lines = waves.report("zero_detect", converter(n_periods=1), VDD)
+    assert figure(lines, "zd_recovery_ns") == pytest.approx(5.0, abs=1.0)
+    assert figure(lines, "blanking_ns") == pytest.approx(60.0, abs=1.0)
+
+
+def test_zero_detect_without_the_plate_move_fails():
+    w = converter(n_periods=1)
+    w["hs_on"][:] = 0
+    with pytest.raises(waves.WaveError):
+        waves.report("zero_detect", w, VDD)
 
 
 def test_a_missing_cycle_is_a_bad_period():

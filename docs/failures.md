@@ -9,7 +9,7 @@ included as they were reported from their own block benches.
 |---|---|---|
 | The restart pulse stayed high for the whole CLK high time | The one-shot ANDed CLK with its delayed copy instead of its delayed inverse | The NAND takes the slow-stage output (CLK inverted and delayed), so rs lasts one starved delay |
 | Delay line never started, comparators never auto-zeroed | The NAND outputs went through non-inverting buffers, so run, az_ls, sel_ls and az_zd had the wrong polarity | Inverting drivers (seq_drv) after those NANDs |
-| Blanking of only 17 ns | A 0.3/6 um pull-down discharged the 216 fF blanking capacitor faster than estimated | Pull-down lengthened to 16 um, about 60 ns at tt |
+| Blanking of only 17 ns, then 48 ns at tt after a first fix | A 0.3/6 um pull-down discharged the 216 fF blanking capacitor faster than estimated | Pull-down lengthened to 20 um, so that ff_hot keeps 40 ns |
 | Power-on clear lasted 0.77 us, close to the benches' first edge | 150 fF on the power-on node | 75 fF, about 0.43 us at tt |
 
 ## cmp_az
@@ -43,3 +43,9 @@ included as they were reported from their own block benches.
 | "Timestep too small, trouble with node vi" at the delay line's stage edges, the low side's turn-on or the zero crossing | Steps over about 20 ns ahead of a fast edge; the Sparse solver fails there more rarely than KLU | A timestep guide: breakpoints every 20 ns for 14 us after each edge, 1 us steps between cycles; KLU is not used |
 | Every step held at 1 ns | ngspice caps the step at TSTEP when TMAX is not given | TSTEP 1 ns with an explicit TMAX |
 | The last period was never whole | The first CLK crossing is 1 ns after t_edge, so the run ended before the period did | Runs end 2 us after the last period |
+
+## Converter at the corners
+
+| failure | cause | fix |
+|---|---|---|
+| ZD error of +1.3 to +1.5 mA at tt and +2.4 mA at ff_hot, close to the 3 mA limit | A 6.5 mV threshold ends HS about 1 mA early once the comparator's 10 ns delay is counted | Threshold capacitor from 1.75 to 1.35 um square, V_th near 4 mV |
