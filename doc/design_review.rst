@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading it against the requirements, one reviewer
 hunting ordinary operation, one limits and mode changes, one budgets. A second reading of the plan
 added three more cases (S1 to S3). Each case below held for the plan and was fixed in it; the last
-column names the bench or run of the project that covers it. Results at each corner are in
-``docs/review.md``.
+column names the bench or run of the project that covers it. What each run showed at each corner
+is in the project's Review status.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,8 @@ column names the bench or run of the project that covers it. Results at each cor
    * - R7
      - ZD read while still saturated from LS opens HS at 24 mA.
      - high
-     - zd read only after 60 ns of blanking, twice the worst recovery.
+     - zd read only after about 60 ns of blanking (at least 40 ns at every corner), far above the
+       comparator's recovery of 1 to 3 ns.
      - zero_detect at ss_cold and 50 mV
    * - R8
      - ZD error budget lacked the shared offset and hold droop.
