@@ -6,8 +6,9 @@ Xbias_diode ibias ibias vss vss sg13_lv_nmos w=1u l=2u as=0.29p ad=0.29p ps=2.58
 Xbias_copy pbias ibias vss vss sg13_lv_nmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; 1:1 copy feeding the PMOS reference
 Xbias_pdiode pbias pbias vo vo sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; reference for the sense limiters
 
-* Each latch device snaps its ramp to vss once the stage output starts to rise,
-* so the next stage gets a clean edge in spite of the slow ramp.
+* No latch device snaps the ramps: the regenerative snap stopped the converter
+* benches with 'timestep too small'. The sense gain alone gives an edge of a few
+* tens of ns, which the 1.5 us timing does not mind.
 
 * stage 1
 Xprecharge1 ramp1 run vo vo sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; refills 0.98 pF within 3 ns
@@ -17,7 +18,6 @@ Xcap1 ramp1 vss cap_cmim w=25.6u l=25.6u ; 0.98 pF, about 0.75 us at 1 uA
 Xsense_n1 stage1 ramp1 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; long L keeps the trip point near the NMOS threshold
 Xsense_p1 stage1 ramp1 limit1 vo sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; in series with the limiter
 Xlimit1 limit1 pbias vo vo sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; caps the crowbar at the bias current
-Xlatch1 ramp1 stage1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weaker than the precharge
 
 * stage 2
 Xprecharge2 ramp2 run vo vo sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; as stage 1
@@ -27,7 +27,6 @@ Xcap2 ramp2 vss cap_cmim w=25.6u l=25.6u ; 0.98 pF
 Xsense_n2 stage2 ramp2 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as stage 1
 Xsense_p2 stage2 ramp2 limit2 vo sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as stage 1
 Xlimit2 limit2 pbias vo vo sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as stage 1
-Xlatch2 ramp2 stage2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; as stage 1
 
 * stage 3, tap to done
 Xprecharge3 ramp3 run vo vo sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; refills 0.13 pF within 2 ns
@@ -37,7 +36,6 @@ Xcap3 ramp3 vss cap_cmim w=9.3u l=9.3u ; 0.13 pF, about 100 ns at 1 uA
 Xsense_n3 stage3 ramp3 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as stage 1
 Xsense_p3 stage3 ramp3 limit3 vo sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as stage 1
 Xlimit3 limit3 pbias vo vo sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as stage 1
-Xlatch3 ramp3 stage3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; as stage 1
 
 * output buffers
 Xtap_n1 tap_b stage2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; logic buffer, fast edges

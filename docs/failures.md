@@ -50,3 +50,4 @@ included as they were reported from their own block benches.
 |---|---|---|
 | ZD error of +1.3 to +1.5 mA at tt and +2.4 mA at ff_hot, close to the 3 mA limit | A 6.5 mV threshold ends HS about 1 mA early once the comparator's 10 ns delay is counted | Threshold capacitor from 1.75 to 1.35 um square, V_th near 4 mV |
 | The stretch 30 mV cycles runs at ss_cold and ff_hot stopped with "timestep too small" exactly at a CLK edge | The timestep guide repeated every 100 us from t_edge, so one of its breakpoints fell a rounding error away from each CLK edge | The guide starts 110 ns before each edge |
+| Runs stopped with "timestep too small" at the delay line's stage edges, at tt, ss_cold and both V_I ranges, whatever the tolerances | The latch NMOS of each delay stage made a regenerative snap that Newton could not follow from the step sizes of the slow ramp | Latch devices removed; the sense gain alone gives an edge of a few tens of ns and T_phi1 moved by 3 ns at ss_cold |
