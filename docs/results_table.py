@@ -26,7 +26,7 @@ def main(path, run, limits_path="signoff/boost.limits.toml"):
     table = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             table.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
             table[record["row"]]["netlist"] = record["netlist"]
     print(f"Figures from {run}; every figure is from the schematic unless the last column says otherwise.")
@@ -43,7 +43,13 @@ def main(path, run, limits_path="signoff/boost.limits.toml"):
         cells = []
         for corner in CORNERS:
             values = found.get(corner)
-            cells.append(f"{worst(values, low, high):.4g}" if values else "not run")
+            if not values:
+                cells.append("not run")
+            elif row.get("samples"):
+                # signoff writes the statistic's two ends for a row with samples
+                cells.append(f"{min(values):.3g} to {max(values):.3g} ({row['statistic']}, {row['samples']} samples)")
+            else:
+                cells.append(f"{worst(values, low, high):.4g}")
         source = found.get("netlist", "no figure") if found else "no figure"
         print(f"| {name} | {limit} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
 
