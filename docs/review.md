@@ -15,7 +15,7 @@ row names another run.
 | R6 | ZD auto-zero cancels its own threshold | zero_detect prints i_L at HS turn-off (row zd_error) | +0.40 to +0.67 mA | -0.23 to +0.13 mA | +0.99 to +1.22 mA |
 | R7 | ZD read while saturated | zero_detect prints the ZD recovery and the blanking, both from the plate's move to LX | recovery 1.3 ns, blanking 62 ns | 1.5 ns, 78 ns (50 mV included) | 1.2 ns, 57 ns |
 | R8 | ZD error budget | row zd_error at every corner and V_I, limit +/-3 mA | met, worst +0.67 mA | met, worst -0.23 mA | met, worst +1.22 mA |
-| R9 | idle leakage at ff_hot | idle at every corner (only tt is bound); eta_100mv at ff_hot | 0.085 uA | 0.031 uA (`signoff sim ... idle --corner ss_cold`, before the last two circuit changes) | 1.83 uA against a 3 uA budget (same kind of run); eta_100mv 64.4% against 55% |
+| R9 | idle leakage at ff_hot | idle at every corner (only tt is bound); eta_100mv at ff_hot | 0.085 uA | 0.031 uA (`signoff sim ... idle --corner ss_cold`, run before the last circuit changes) | 1.83 uA against a 3 uA budget (the same kind of run); eta_100mv 64.4% against 55% |
 | R10 | trimmed I_P droop; array short at bcs | trim prints each step's count and the found code | code 26, last count 127, I_P 24.63 mA | code 8, last count 127, I_P 24.44 mA | code 49, last count 125, I_P 24.71 mA |
 | R11 | LX rings through idle | cycles prints LX's settling to within 10 mV of V_I after the cycle; bench run times in the README | 38 ns | 45 ns | 46 ns |
 | S1 | HS on at zero current from power-up or at V_I = 0 | powerup_clear states with lsend = 1; upset_restart | met | not run | not run |
