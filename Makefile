@@ -18,12 +18,13 @@ test: unit rtl signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the open items first, so that signoff's verdict is the last line
 signoff:
+	@echo "--- signoff/pending"; cat signoff/pending
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=$$?; \
-	done; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	done; exit $$status
 
 # one bench at one corner while designing
 sim: rtl
