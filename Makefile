@@ -8,7 +8,7 @@ SIM_DIR = build/signoff/boost.sim
 .PHONY: boost test sim rtl unit signoff guide clean
 
 # the converter at typical: eta, I_P, each cycle's T_ON, and a plot of i_L and the phases
-boost: rtl
+boost:
 	signoff sim signoff/boost.toml boost --corner tt
 	$(PYTHON) benches/plot_boost.py $(SIM_DIR).boost/spec/boost/tt_vi_0.2/waves.txt build/boost_tt.png
 
@@ -27,7 +27,7 @@ signoff:
 	done; exit $$status
 
 # one bench at one corner while designing
-sim: rtl
+sim:
 	signoff sim signoff/boost.toml $(BENCH) --corner $(CORNER)
 
 rtl: build/rtl/trim_ctl.vvp

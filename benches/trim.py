@@ -119,9 +119,6 @@ Abridge_out [{inverted} done_digital] [trim_in5 trim_in4 trim_in3 trim_in2 trim_
 .model level_bridge dac_bridge out_low=0 out_high={vdd:g} t_rise=2n t_fall=2n
 Rdone done 0 1meg
 
-* XSPICE sets trtol=1 here anyway; the measurement uses the same, since trtol=7 ends T_ON about 6 ns early.
-.options trtol=1
-
 .control
 save v(lsmon) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(clk)
 tran {PRINT_STEP:g} {stop:g} 0 {MAX_STEP:g} uic
@@ -143,7 +140,6 @@ def measure_deck(root, head, netlist, offchip, vdd, code):
 {network(offchip, False)}
 .include "{root / 'benches/guide.inc'}"
 
-.options trtol=1
 
 .control
 save v(lsmon) v(vi) v(vo) i(vil)
