@@ -5,7 +5,7 @@ BENCH ?= boost
 CORNER ?= tt
 SIM_DIR = build/signoff/boost.sim
 
-.PHONY: boost test sim rtl unit signoff guide clean
+.PHONY: boost test sim rtl unit signoff guide layout clean
 
 # the converter at typical: eta, I_P, each cycle's T_ON, and a plot of i_L and the phases
 boost:
@@ -13,7 +13,7 @@ boost:
 	$(PYTHON) benches/plot_boost.py $(SIM_DIR).boost/spec/boost/tt_vi_0.2/waves.txt build/boost_tt.png
 
 # what CI runs: unit tests of the project's own code, then every configuration through signoff
-test: unit rtl signoff
+test: unit rtl layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -35,6 +35,16 @@ rtl: build/rtl/trim_ctl.vvp
 build/rtl/trim_ctl.vvp: rtl/trim_ctl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# drawn cells: one KLayout script each, GDS into build/gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUTS = $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/_%.py,$(wildcard layout/*.py)))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
 
 guide: benches/guide.inc
 

@@ -83,6 +83,7 @@ def periods(w, vdd):
     ls_on = crossings(t, w["lsmon"], half, "rise")
     ls_off = crossings(t, w["lsmon"], half, "fall")
     act_end = crossings(t, w["act"], half, "fall")
+    hs_on = crossings(t, w["hsg"], half, "fall")
     hs_off = crossings(t, w["hsg"], half, "rise")
     done = crossings(t, w["done"], half, "rise")
     records = []
@@ -104,6 +105,9 @@ def periods(w, vdd):
             "t_on": [b - a for a, b in zip(ons, offs)],
             "t_phi1": [d - start for d in inside(done)][:1],
             "ip": float(np.max(w["il"][window])),
+            "hs_pulses": len(inside(hs_on)),
+            "lx_over": float(np.max(w["lx"][window] - w["vo"][window])),
+            "lx_min": float(np.min(w["lx"][window])),
             "charge": integral(t, w["ist"], start, end),
         }
         hs = inside(hs_off)
@@ -119,8 +123,14 @@ def periods(w, vdd):
     return records
 
 
+ZD_LIMIT = 3e-3
+
+
 def bad(rec):
-    return rec["ls_pulses"] != 1 or rec["ends"] != 1 or rec["charge"] <= 0
+    """A period lacks one whole cycle: one LS pulse, one HS pulse ending near zero current, one end, charge gained."""
+    if rec["ls_pulses"] != 1 or rec["ends"] != 1 or rec["charge"] <= 0:
+        return True
+    return rec["hs_pulses"] != 1 or len(rec["i_off"]) != 1 or abs(rec["i_off"][0]) > ZD_LIMIT
 
 
 def report(bench, w, vdd):
@@ -139,9 +149,14 @@ def report(bench, w, vdd):
         for x in r["i_off"][:1]:
             put(f"p{k}_i_off_ma", x * 1e3)
         put(f"p{k}_charge_nc", r["charge"] * 1e9)
+        put(f"p{k}_hs_pulses", r["hs_pulses"])
+        put(f"p{k}_lx_over_v", r["lx_over"])
+        put(f"p{k}_lx_min_v", r["lx_min"])
         if "lx_settle" in r:
             put(f"p{k}_lx_settle_us", r["lx_settle"] * 1e6)
     put("vi_mean_mv", 1e3 * average(w["t"], w["vi"], recs[0]["edge"], w["t"][-1]))
+    put("lx_over_v", max(r["lx_over"] for r in recs))
+    put("lx_min_v", min(r["lx_min"] for r in recs))
     if bench in ("boost", "efficiency"):
         # the first period settles the auto-zero capacitors
         if len(whole) < 2:
@@ -152,6 +167,7 @@ def report(bench, w, vdd):
         put("e_out_nj", e_out * 1e9)
         put("eta_pct", eta)
         put("ip_ma", whole[1]["ip"] * 1e3)
+        put("bad_periods", sum(bad(r) for r in whole))
     elif bench in ("cycles", "short_clk"):
         need = 4 if bench == "cycles" else 2
         if len(whole) < need:

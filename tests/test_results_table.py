@@ -1,7 +1,7 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "docs"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 import results_table  # noqa: E402
 
 

@@ -131,6 +131,48 @@ def test_negative_charge_is_a_bad_period():
     assert figure(waves.report("cycles", w, VDD), "bad_periods") == 1
 
 
+def test_a_stuck_high_side_is_a_bad_period():
+    # every period of this case empties the inductor through the body diode, with no HS pulse
+    w = waves.load(os.path.join(CASES, "hs_stuck_waves.txt"))
+    assert figure(waves.report("cycles", w, VDD), "bad_periods") == 4
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("early_ns, bad", [(20, False), (100, True)])
+def test_high_side_turn_off_current_is_judged(early_ns, bad, sign):
+    # i_L falls by 0.1 mA/ns, so 20 ns early leaves 2 mA and 100 ns early 10 mA
+    w = converter(n_periods=4)
+    for k in range(4):
+        hs_end = 1e-6 + k * waves.PERIOD + 1.5e-6 + 1.25e-6 + 0.25e-6
+        w["hsg"][(w["t"] >= hs_end - early_ns * 1e-9) & (w["t"] < hs_end)] = VDD
+    w["il"] *= sign
+    w["ist"] = np.abs(w["ist"])
+    recs = waves.periods(w, VDD)
+    assert recs[1]["i_off"][0] == pytest.approx(sign * early_ns * 0.1e-3, abs=0.3e-3)
+    assert figure(waves.report("cycles", w, VDD), "bad_periods") == (4 if bad else 0)
+
+
+def test_two_high_side_pulses_are_a_bad_period():
+    w = converter(n_periods=4)
+    hs = 1e-6 + 2 * waves.PERIOD + 1.5e-6 + 1.25e-6
+    w["hsg"][(w["t"] >= hs + 100e-9) & (w["t"] < hs + 110e-9)] = VDD
+    assert figure(waves.report("cycles", w, VDD), "bad_periods") == 1
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.2), (0.2, 0.5)])
+def test_lx_overshoot_is_per_period_and_worst_over_the_run(first, second):
+    w = converter(n_periods=2)
+    for k, over in enumerate((first, second)):
+        hs = 1e-6 + k * waves.PERIOD + 1.5e-6 + 1.25e-6
+        w["lx"][(w["t"] >= hs) & (w["t"] < hs + 5e-9)] = VDD + over
+        w["lx"][(w["t"] >= hs + 50e-9) & (w["t"] < hs + 55e-9)] = -0.1 * (k + 1)
+    lines = waves.report("boost", w, VDD)
+    assert figure(lines, "p1_lx_over_v") == pytest.approx(first)
+    assert figure(lines, "p2_lx_over_v") == pytest.approx(second)
+    assert figure(lines, "lx_over_v") == pytest.approx(0.5)
+    assert figure(lines, "lx_min_v") == pytest.approx(-0.2)
+
+
 def test_idle_current_starts_at_the_cycle_end():
     w = converter(n_periods=1)
     w["imac"][:] = 0.3e-6

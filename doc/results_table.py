@@ -1,6 +1,6 @@
 """Prints the README's results table from a signoff run's spec/values.csv.
 
-Usage: python3 docs/results_table.py build/signoff/boost/spec/values.csv "RUN NAME"
+Usage: python3 doc/results_table.py build/signoff/boost/spec/values.csv "RUN NAME"
 Each cell is the row's worst value at that corner over its V_I points or samples.
 """
 import csv
