@@ -5,7 +5,7 @@ BENCH ?= boost
 CORNER ?= tt
 SIM_DIR = build/signoff/boost.sim
 
-.PHONY: boost test sim rtl unit signoff guide layout clean
+.PHONY: boost test sim rtl unit signoff guide layout crossings clean
 
 # the converter at typical: eta, I_P, each cycle's T_ON, and a plot of i_L and the phases
 boost:
@@ -29,6 +29,16 @@ signoff:
 # one bench at one corner while designing
 sim:
 	signoff sim signoff/boost.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossed corners, outside CI; figures go to build/crossings.log
+CROSSINGS = ss_hot_low ff_hot_low ff_cold_high sf_cold_low fs_cold_low ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES = bias_start vi_loop cmp_loop ls_offset zero_detect
+
+crossings: layout
+	mkdir -p build
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner || echo "FAILED $$bench $$corner"; \
+	done; done 2>&1 | tee build/crossings.log
 
 rtl: build/rtl/trim_ctl.vvp
 

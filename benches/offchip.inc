@@ -23,7 +23,10 @@ vsto vo store 0
 vmac vo vo_mac 0
 
 * cycle request, 10 kHz, 2 ns edges through 100 ohm
-vclk clk_src 0 pulse(0 {vdd} {t_edge} 2n 2n {clk_high} 100u)
+* vsecond adds a request edge second_delay after each edge (the restart bench); it is 0 V elsewhere
+.param second=0 second_delay=2u second_width=1u
+vclk clk_src clk_second pulse(0 {vdd} {t_edge} 2n 2n {clk_high} 100u)
+vsecond clk_second 0 pulse(0 {vdd*second} {t_edge+second_delay} 2n 2n {second_width} 100u)
 rclk clk_src clk 100
 
 * reference through 1 kohm

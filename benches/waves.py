@@ -124,6 +124,13 @@ def periods(w, vdd):
 
 
 ZD_LIMIT = 3e-3
+CONDUCTION = 1e-3
+
+
+def peak_current(w, start):
+    """Largest inductor current of either sign in the period from start."""
+    window = (w["t"] >= start) & (w["t"] < start + PERIOD)
+    return float(np.max(np.abs(w["il"][window])))
 
 
 def bad(rec):
@@ -199,6 +206,35 @@ def report(bench, w, vdd):
             raise WaveError("no ZD recovery or no end of blanking after the plate moved")
         put("zd_recovery_ns", after(recovered)[0] * 1e9)
         put("blanking_ns", after(read)[0] * 1e9)
+    elif bench == "second_edge":
+        edges = crossings(w["t"], w["clk"], vdd / 2, "rise")
+        if len(edges) != 2:
+            raise WaveError(f"{len(edges)} CLK edges, expected two")
+        second = edges[1]
+        after = lambda edge, name: [x for x in crossings(w["t"], w[name], vdd / 2, edge) if x > second]
+        # a pulse counts from its start after the second edge to its first end: the cut one does not
+        pulses = lambda starts, stops: [(a, min([b for b in stops if b > a], default=np.nan)) for a in starts]
+        ls = pulses(after("rise", "lsmon"), after("fall", "lsmon"))
+        hs = pulses(after("fall", "hsg"), after("rise", "hsg"))
+        ends = after("fall", "act")
+        t_on = [b - a for a, b in ls if np.isfinite(b)]
+        i_off = [float(np.interp(b, w["t"], w["il"])) for _, b in hs if np.isfinite(b)]
+        for x in t_on:
+            put("t_on_us", x * 1e6)
+        for x in i_off:
+            put("i_off_ma", x * 1e3)
+        # one whole cycle after the second edge: no runt, zero detection ends it
+        whole = (len(ls) == 1 and len(t_on) == 1 and t_on[0] >= 0.5e-6 and len(hs) == 1
+                 and len(i_off) == 1 and abs(i_off[0]) <= ZD_LIMIT and len(ends) == 1)
+        put("bad", int(not whole))
+    elif bench in ("idle_vi0", "net_10mv"):
+        # low V_I: the draw over whole periods, and no period that conducts at a loss
+        if len(whole) < 2:
+            raise WaveError("fewer than two whole periods")
+        put("i_ua", 1e6 * average(w["t"], w["imac"], whole[0]["edge"], whole[-1]["edge"] + PERIOD))
+        conducting = [r for r in whole if peak_current(w, r["edge"]) > CONDUCTION]
+        put("conducting_periods", len(conducting))
+        put("bad_periods", sum(r["charge"] < 0 for r in conducting))
     elif bench == "idle":
         r = recs[0]
         if not r["whole"]:

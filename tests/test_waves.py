@@ -201,3 +201,95 @@ def test_short_file_fails():
 def test_main_exits_nonzero_without_waves(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert waves.main(["waves.py", "boost"]) == 1
+
+
+def restarted():
+    """A request edge 0.8 us before the converter's own edge, whose cycle then runs whole."""
+    w = converter(n_periods=1)
+    w["clk"] += square(w["t"], 0.2e-6, 0.3e-6)
+    return w
+
+
+def test_second_edge_with_one_whole_cycle_is_good():
+    lines = waves.report("second_edge", restarted(), VDD)
+    assert figure(lines, "bad") == 0
+    assert figure(lines, "t_on_us") == pytest.approx(1.25, rel=0.01)
+
+
+def test_second_edge_followed_by_a_runt_is_bad():
+    w = restarted()
+    # a 0.3 us low-side pulse ahead of the whole one
+    w["lsmon"] += square(w["t"], 1.1e-6, 0.3e-6)
+    assert figure(waves.report("second_edge", w, VDD), "bad") == 1
+
+
+def test_second_edge_with_high_side_ending_early_is_bad():
+    w = restarted()
+    hs_end = 1e-6 + 1.5e-6 + 1.25e-6 + 0.25e-6
+    w["hsg"][(w["t"] >= hs_end - 100e-9) & (w["t"] < hs_end)] = VDD
+    assert figure(waves.report("second_edge", w, VDD), "bad") == 1
+
+
+def test_second_edge_needs_two_edges():
+    with pytest.raises(waves.WaveError):
+        waves.report("second_edge", converter(n_periods=1), VDD)
+
+
+def skipped(n_periods=2):
+    """A run at low V_I: each period draws 60 uA for 1.6 us and 0.1 uA after, with no inductor current."""
+    w = converter(n_periods=n_periods, ip=0.0)
+    w["imac"][:] = 0.1e-6
+    for k in range(n_periods):
+        edge = 1e-6 + k * waves.PERIOD
+        w["imac"][(w["t"] >= edge) & (w["t"] < edge + 1.6e-6)] = 60e-6
+    return w
+
+
+def test_idle_vi0_averages_the_draw_over_whole_periods():
+    lines = waves.report("idle_vi0", skipped(), VDD)
+    assert figure(lines, "i_ua") == pytest.approx((60 * 1.6 + 0.1 * 98.4) / 100, rel=0.01)
+    assert figure(lines, "conducting_periods") == 0
+    assert figure(lines, "bad_periods") == 0
+
+
+def test_net_10mv_counts_only_conducting_periods_at_a_loss():
+    # 3.1 nC into storage in the first period's high side, none in the second; 40 uA drawn throughout
+    w = converter(ip_second=0.0)
+    w["ist"] -= 40e-6
+    lines = waves.report("net_10mv", w, VDD)
+    assert figure(lines, "conducting_periods") == 1
+    assert figure(lines, "bad_periods") == 1
+
+
+def test_net_10mv_passes_a_conducting_period_with_charge_gained():
+    w = converter()
+    w["ist"] -= 10e-6
+    lines = waves.report("net_10mv", w, VDD)
+    assert figure(lines, "conducting_periods") == 2
+    assert figure(lines, "bad_periods") == 0
+
+
+def test_net_10mv_sees_reverse_current_as_conduction():
+    w = skipped()
+    # 5 mA drawn back from storage through the inductor in the second period
+    back = (w["t"] >= 101.7e-6) & (w["t"] < 101.8e-6)
+    w["il"][back] = -5e-3
+    w["ist"][back] = -5e-3
+    lines = waves.report("net_10mv", w, VDD)
+    assert figure(lines, "conducting_periods") == 1
+    assert figure(lines, "bad_periods") == 1
+
+
+def test_low_vi_benches_need_two_whole_periods():
+    for bench in ("idle_vi0", "net_10mv"):
+        with pytest.raises(waves.WaveError):
+            waves.report(bench, skipped(n_periods=1), VDD)
+
+
+def test_second_edge_ignores_the_cut_pulse():
+    w = restarted()
+    # the second edge cuts a low-side pulse that started 0.3 us before it
+    w["lsmon"] += square(w["t"], 0.7e-6, 0.32e-6)
+    lines = waves.report("second_edge", w, VDD)
+    assert figure(lines, "bad") == 0
+    assert figure(lines, "t_on_us") == pytest.approx(1.25, rel=0.01)
