@@ -22,14 +22,14 @@ rsel sel_in sel 100
 vth_src th_in 0 0
 rth th_in th 100
 
-xdut ref sig ibias az sel th out vo 0 cmp_az
+xdut ref sig ibias az sel th out vo 0 sample gate cmp_az
 cload out 0 20f
 
-* loop break at the input gate
-* The cell's gate resistor is opened by alter below; the inductor restores the DC loop
-* and the capacitor injects the test signal on the gate side only.
-lbreak xdut.sample xdut.gate 1g
-cinject xdut.gate inject 1
+* loop break between the cell's sample and gate pins
+* The inductor closes the DC loop and the capacitor injects the test signal on the
+* gate side only.
+lbreak sample gate 1g
+cinject gate inject 1
 vinject inject 0 dc 0 ac 1
 
 .control
@@ -40,9 +40,8 @@ let run = 0
 foreach bias 0 1
   alterparam zd=$bias
   reset
-  alter @n.xdut.xgate_res.nr1[m] = 1e-9
   ac dec 40 1k 10g
-  let loop = -v(xdut.sample)/v(xdut.gate)
+  let loop = -v(sample)/v(gate)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
   meas ac f_unity when loop_db=0 fall=1

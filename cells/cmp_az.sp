@@ -1,6 +1,6 @@
 * cmp_az: auto-zeroed two-stage comparator with input offset storage
 
-.subckt cmp_az ref sig ibias az sel th out vo vss
+.subckt cmp_az ref sig ibias az sel th out vo vss sample gate
 
 * bias from ibias
 xbias_diode ibias ibias vss vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ long L for mirror accuracy
@@ -20,9 +20,8 @@ xinput_sample out1 gate tail1 vss sg13_lv_nmos w=1.5u l=0.8u as=0.435p ad=0.435p
 xload_diode mirror1 mirror1 vo vo sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 0.5x ibias each
 xload_out out1 mirror1 vo vo sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 0.5x ibias each
 
-* gate resistor
-* benches/cmp_loop.sp opens the auto-zero loop here by altering this instance by name.
-xgate_res sample gate vss rppd w=2u l=0.5u $ about 100 ohm, negligible against the gate
+* The sample node and the input gate are separate pins, joined outside the cell by one
+* wire, so that benches/cmp_loop.sp can open the auto-zero loop there.
 
 * stage 2, auto-zeroed on its own coupling capacitor
 * Its switch opens two gate delays after the sample switch, well before th or sel can
