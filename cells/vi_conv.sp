@@ -33,8 +33,14 @@ Xselect_vi vi_gate az_b vi vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p p
 Xselect_sense vi_gate az_d sense vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; shorts the pair in phi1
 Xhold_vi vi_hold az_p vi vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; small for charge injection, twin of the fb side
 Xhold_fb fb_hold az_p sense vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; both inject alike, so the difference cancels
-Xhold_vi_cap vi_hold vss cap_cmim w=16u l=16u ; 0.39 pF: the az edge's coupling and charge stay under 0.5 mV of difference
-Xhold_fb_cap fb_hold vss cap_cmim w=16u l=16u ; twin of the vi side, loads fb only in auto-zero
+* Each hold capacitor sits behind a resistor. On fb itself in phi1 it made a pole near
+* 4 MHz with R_G, close to the auto-zero loop's unity gain; behind 156 kohm it no longer
+* does, and the nulling gate still follows sense at once. No DC flows in the resistors,
+* so the held voltage is the capacitor's.
+Xhold_vi_cap vi_store vss cap_cmim w=16u l=16u ; 0.39 pF: the az edge's coupling and charge stay under 0.5 mV of difference
+Xhold_fb_cap fb_store vss cap_cmim w=16u l=16u ; twin of the vi side
+Xisolate_vi vi_hold vi_store vss rppd w=0.5u l=300u ; 156 kohm, twin of the fb side
+Xisolate_fb fb_hold fb_store vss rppd w=0.5u l=300u ; 156 kohm, above the capacitor's reactance at 3 MHz; 60 ns charging
 
 * phase buffers
 * The hold switches open first, on a sharp local edge; only then does the pair's vi

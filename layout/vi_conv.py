@@ -32,12 +32,12 @@ def place(cell, x, y):
 
 # Every net has one Metal3 track in the channel; devices reach it on Metal2 from below,
 # resistors and MIMs on Metal4 from above.
-# The hold tracks lie between the quiet rails, far from the phase lines, so that az's edges
-# couple into neither.
-NETS = ["vo", "vi_hold", "fb_hold", "vss", "vi", "vi_gate", "sense", "fb", "ibias", "ptail", "pcasc", "dcasc",
-        "ncasc", "common", "null_common", "left", "right", "left_low", "right_low", "fold_low", "fold", "fold_mid",
-        "up_low", "gate", "down_low", "zero", "src_g", "src_g_d", "src_o", "src_o_d", "out", "en", "az", "az_n",
-        "az_p", "az_b", "az_d"]
+# The hold and store tracks lie between the quiet rails, far from the phase lines, so that
+# az's edges couple into none of them.
+NETS = ["vo", "vi_store", "vi_hold", "fb_hold", "fb_store", "vss", "vi", "vi_gate", "sense", "fb", "ibias", "ptail",
+        "pcasc", "dcasc", "ncasc", "common", "null_common", "left", "right", "left_low", "right_low", "fold_low",
+        "fold", "fold_mid", "up_low", "gate", "down_low", "zero", "src_g", "src_g_d", "src_o", "src_o_d", "out",
+        "en", "az", "az_n", "az_p", "az_b", "az_d"]
 PORTS = ["vi", "ibias", "en", "az", "out", "fb", "sense", "vo", "vss"]
 TRACK_PITCH = 0.6
 ROW_TOP = 8.5
@@ -203,45 +203,50 @@ for name, drain, gate, source, width, length, fingers in NMOS:
     ends.append(x)
 taps(ptap, "vss", nmos_start, ends)
 
-# resistors: equal rppd segments in series, a dummy at each end of the block
+# resistors: equal rppd segments in series, a dummy at each end of the 2 um block
+# The hold isolation resistors need no precision: narrow bars after the block.
 SEGMENTS = [
-    ("vss", "vss", [77.25]),
-    ("src_g", "vo", [77.25, 77.25]),
-    ("src_o", "vo", [77.25, 77.25]),
-    ("zero", "vo", [77.33, 77.34, 77.33]),
-    ("fb", "vss", [75.55] * 8),
-    ("vss", "vss", [77.25]),
+    ("vss", "vss", 2.0, [77.25]),
+    ("src_g", "vo", 2.0, [77.25, 77.25]),
+    ("src_o", "vo", 2.0, [77.25, 77.25]),
+    ("zero", "vo", 2.0, [77.33, 77.34, 77.33]),
+    ("fb", "vss", 2.0, [75.55] * 8),
+    ("vss", "vss", 2.0, [77.25]),
+    ("vi_hold", "vi_store", 0.5, [75.0] * 4),
+    ("fb_hold", "fb_store", 0.5, [75.0] * 4),
 ]
-BAR_PITCH = 3.2
+BAR_GAP = 1.2
 RES_BOTTOM = CHANNEL_TOP + 3.0
 x = 2.0
-for first, last, lengths in SEGMENTS:
+for first, last, width, lengths in SEGMENTS:
     dummy = first == last
     count = len(lengths)
+    pitch = width + BAR_GAP
+    middle = width / 2
     for k, length in enumerate(lengths):
-        cell = layout.create_cell("rppd", "SG13_dev", {"w": "2u", "l": f"{length}u", "b": "0"})
+        cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{width}u", "l": f"{length}u", "b": "0"})
         place(cell, x, RES_BOTTOM)
         low, high = RES_BOTTOM - 0.28, RES_BOTTOM + length + 0.28
         if dummy:
             box(METAL1, x + 0.02, low - 0.15, x + 0.5, high + 0.15)
-            stack_m1_to_m4(x + 1.0, low)
-            rise("vss", x + 1.0, low)
+            stack_m1_to_m4(x + middle, low)
+            rise("vss", x + middle, low)
         else:
             if k == 0:
-                stack_m1_to_m4(x + 1.0, low)
-                rise(first, x + 1.0, low)
+                stack_m1_to_m4(x + middle, low)
+                rise(first, x + middle, low)
             if k == count - 1:
                 end_y = high if count % 2 else low
-                stack_m1_to_m4(x + 1.0, end_y)
-                rise(last, x + 1.0, end_y)
+                stack_m1_to_m4(x + middle, end_y)
+                rise(last, x + middle, end_y)
             else:
                 joint = high if k % 2 == 0 else low
-                box(METAL1, x + 0.02, joint - 0.15, x + BAR_PITCH + 1.98, joint + 0.15)
-        x += BAR_PITCH
+                box(METAL1, x + 0.02, joint - 0.15, x + pitch + width - 0.02, joint + 0.15)
+        x += pitch
     x += 0.4
 
 # MIMs: top plate on TopMetal1 to a Metal5 island, bottom plate tab; both down on Metal4
-CAPS = [("gate", "zero", 16.0), ("vi_hold", "vss", 16.0), ("fb_hold", "vss", 16.0)]
+CAPS = [("gate", "zero", 16.0), ("vi_store", "vss", 16.0), ("fb_store", "vss", 16.0)]
 x += 4.0
 for plate_top, plate_bottom, side in CAPS:
     cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
