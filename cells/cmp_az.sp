@@ -95,12 +95,4 @@ xaz_out_p out1 az_n mid vo sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.
 xaz_out_n out1 az_p mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ low on-resistance
 xmid_hold mid az_p common vo sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ closes one gate delay after az_n opens
 
-* wire loads
-Cw_sample sample vss 5f
-Cw_plate plate vss 10f
-Cw_out1 out1 vss 4f
-Cw_out2 out2 vss 3f
-Cw_gate2 gate2 vss 3f
-Cw_out out vss 3f
-
 .ends cmp_az
