@@ -5,7 +5,7 @@ BENCH ?= boost
 CORNER ?= tt
 SIM_DIR = build/signoff/boost.sim
 
-.PHONY: boost test sim rtl unit signoff guide layout crossings clean
+.PHONY: boost test sim rtl unit signoff guide layout core-png crossings clean
 
 # the converter at typical: eta, I_P, each cycle's T_ON, and a plot of i_L and the phases
 boost:
@@ -55,6 +55,10 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
+
+# the picture of the drawn timer core in doc/
+core-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r doc/layout_png.py -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 guide: benches/guide.inc
 

@@ -51,3 +51,44 @@ included as they were reported from their own block benches.
 | ZD error of +1.3 to +1.5 mA at tt and +2.4 mA at ff_hot, close to the 3 mA limit | A 6.5 mV threshold ends HS about 1 mA early once the comparator's 10 ns delay is counted | Threshold capacitor from 1.75 to 1.35 um square, V_th near 4 mV |
 | The stretch 30 mV cycles runs at ss_cold and ff_hot stopped with "timestep too small" exactly at a CLK edge | The timestep guide repeated every 100 us from t_edge, so one of its breakpoints fell a rounding error away from each CLK edge | The guide starts 110 ns before each edge |
 | Runs stopped with "timestep too small" at the delay line's stage edges, at tt, ss_cold and both V_I ranges, whatever the tolerances | The latch NMOS of each delay stage made a regenerative snap that Newton could not follow from the step sizes of the slow ramp | Latch devices removed; the sense gain alone gives an edge of a few tens of ns and T_phi1 moved by 3 ns at ss_cold |
+
+## vi_conv auto-zero and layout
+
+| failure | cause | fix |
+|---|---|---|
+| 0.64 to 1.3 mV of systematic offset left after the auto-zero | The input select moved fb before the hold switches had opened | A local inverter chain opens the hold switches first, then changes the select |
+| Extracted offset of +1.07 mV where the schematic gave 0.02 mV | The az_p wiring coupled unequally into the two hold nodes and into sense | Hold tracks between the quiet rails, gate contacts away from drains, hold capacitors from 0.18 to 0.39 pF (+0.38 mV) |
+| The loop bench's hold chokes resonated near 250 Hz | 1e6 H against the hold capacitance | 1e9 H, resonance near 8 Hz |
+| Auto-zero loop margin of 43 to 45.5 deg at V_I 300 mV (vi_loop, extracted) | The 0.39 pF hold capacitor on fb through the hold switch made a pole near 4 MHz with R_G, next to the 2.9 MHz crossover | 156 kohm of rppd between each hold switch and its capacitor: 60.5 to 63.5 deg |
+| First DRC of vi_conv: rppd segment lengths off the 5 nm grid, 1 um n-taps closer than 1.5 um, a Metal4 notch | Lengths computed, taps packed | Lengths on the grid, taps at least 2 um apart, one Metal4 path |
+
+## cmp_az layout
+
+| failure | cause | fix |
+|---|---|---|
+| DRC LU.a on the 0.15/30 um bias-off load | Its middle lay 25 um from the nearest n-tap | Placed between devices, with a tap at each end |
+| LVS refused the schematic | The wire-load capacitors are ideal elements | Removed from the drawn cell |
+| Extracted delay of 52 to 63 ns against 6 to 10 ns on the schematic | Long Metal3 tracks side by side (gate2 beside bias_off and mid2, 19 and 13 fF; out2 along the whole row) | Stages 1 and 2 at the PMOS and NMOS boundary, critical nets on the lowest tracks with free slots beside them, coupling MIM below the row: 18.3 to 27.7 ns |
+| Coupling MIM over the channel made the delay worse | Its plate coupled to the tracks under it | Moved below the device row |
+
+## cls_array layout
+
+| failure | cause | fix |
+|---|---|---|
+| Extracted steps of 51 to 134 fF, 13 to 14 of 63 bad | Metal4 tracks ran under other bits' plates, so each bit's capacitance to ground did not follow its weight | Bits on the top plates, CLS on the bottom plates, no wire of one bit under another's plates |
+| A step of about 104 fF from code 7 to 8 | Two bits' TopMetal2 lines 2 um apart, and metal stripes beside the top plates | Wider pitch, lines at least 5 um apart, one switch per line |
+| Steps of 95 to 113 fF at the major carries | Horizontal buses under the array added ground capacitance out of proportion to the weight | Buses removed |
+| Large bits' steps too big even with matched units | Every wire over the gaps adds to either CLS or ground, and the two move the steps in opposite directions | A striped CLS and vss floor between the units, its share per line set from extracted runs |
+| Steps over the limit at ss_cold while tt passed | The floor's capacitance does not follow the MIM corner | Unit size made equal across bits until ss_cold passed |
+| Gate pins open in LVS | A Metal2 stub stopped short of Via1 | Stub extended |
+| Via4 off grid and a Metal5 notch in DRC | Via positions computed, stripes 0.2 um from the plates | Snapped to 5 nm; gaps under 0.3 um closed |
+
+The striped floor puts about 3 pF from CLS to vss that the schematic cannot hold, so C(0) is
+5.81 pF extracted and 2.78 pF from the schematic (both at tt, the cls_steps bench). Every row
+simulates cls_array from its layout; a schematic run of the converter has the wrong C_LS.
+
+## Benches
+
+| failure | cause | fix |
+|---|---|---|
+| The restart bench read a negative T_ON when the second edge fell in the low side | It paired the first LS start after the edge with the first LS end after it, which was the end of the cut pulse | Each pulse is counted from its start after the edge to its own end |
