@@ -17,7 +17,9 @@ vil lx_r lx 0
 * storage, starting at V_O; vsto reads the current into it, vmac the macro's draw from VO
 * Both large capacitors carry 10 mohm of ESR: bare, they made Newton take about
 * 20 iterations a timepoint on VO and stop on VI at the low side's turn-on.
-cstore store store_esr 1m ic={vdd}
+* store_c and store_v let the power-up bench put a small capacitor here, fed by its ramp
+.param store_c=1m store_v={vdd}
+cstore store store_esr {store_c} ic={store_v}
 resr store_esr 0 10m
 vsto vo store 0
 vmac vo vo_mac 0

@@ -11,7 +11,7 @@ import waves  # noqa: E402
 
 def main(source, target):
     w = waves.load(source)
-    first = waves.periods(w, 1.2)[0]
+    first = waves.periods(w)[0]
     start = first["edge"] - 0.2e-6
     stop = first.get("idle_end", start + 6e-6) + 0.5e-6
     window = (w["t"] >= start) & (w["t"] <= stop)

@@ -11,6 +11,9 @@ powerup: latches in each state at power-up, no conduction before the first edge,
 .ic v(xdut.xseq.lsend)={vdd*s_hs} v(xdut.xseq.lsendb)={vdd*(1-s_hs)}
 .ic v(xdut.xseq.seen)={vdd*s_seen} v(xdut.xseq.seenb)={vdd*(1-s_seen)}
 .ic v(xdut.xseq.pnode)={vdd*por_full} v(xdut.xps.hsg)={vdd} v(xdut.xps.lsg)=0
+* the level reset starts settled after an upset, from zero at power-up
+.ic v(xdut.xrst.tap_high)={vdd*2/3*por_full} v(xdut.xrst.tap_low)={vdd/3*por_full}
+.ic v(xdut.xrst.sense)={vdd*por_full} v(xdut.vo_low)={vdd*(1-por_full)}
 
 .tran 1n {t_edge+12u} 0 1u uic
 .control

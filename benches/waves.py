@@ -73,19 +73,20 @@ def efficiency(w, t1, t2):
     return 100.0 * e_out / e_in, e_in, e_out
 
 
-def periods(w, vdd):
+def periods(w):
     """One record per CLK period: its cycles, T_ON, I_P, zero-detect error and charge."""
     t = w["t"]
-    half = vdd / 2
-    edges = crossings(t, w["clk"], half, "rise")
+    # logic levels against half of V_O as it is, which ramps in the power-up benches
+    level = lambda name, edge: crossings(t, w[name] - w["vo"] / 2, 0.0, edge)
+    edges = level("clk", "rise")
     if len(edges) == 0:
         raise WaveError("no CLK edge in the run")
-    ls_on = crossings(t, w["lsmon"], half, "rise")
-    ls_off = crossings(t, w["lsmon"], half, "fall")
-    act_end = crossings(t, w["act"], half, "fall")
-    hs_on = crossings(t, w["hsg"], half, "fall")
-    hs_off = crossings(t, w["hsg"], half, "rise")
-    done = crossings(t, w["done"], half, "rise")
+    ls_on = level("lsmon", "rise")
+    ls_off = level("lsmon", "fall")
+    act_end = level("act", "fall")
+    hs_on = level("hsg", "fall")
+    hs_off = level("hsg", "rise")
+    done = level("done", "rise")
     records = []
     for k, start in enumerate(edges):
         end = start + PERIOD
@@ -127,6 +128,19 @@ ZD_LIMIT = 3e-3
 CONDUCTION = 1e-3
 
 
+DRAW_WINDOW = 1e-6
+PRE_DRAW_LIMIT = 5e-6
+
+
+def max_window_average(t, y, t1, t2, window):
+    """Largest average of y over any window-long span inside t1..t2, on a grid of window/4."""
+    if t2 - t1 < window:
+        raise WaveError(f"span {t1:g} to {t2:g} s is shorter than the {window:g} s window")
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    starts = np.arange(t1, t2 - window, window / 4)
+    return float(np.max((np.interp(starts + window, t, cumulative) - np.interp(starts, t, cumulative)) / window))
+
+
 def peak_current(w, start):
     """Largest inductor current of either sign in the period from start."""
     window = (w["t"] >= start) & (w["t"] < start + PERIOD)
@@ -141,7 +155,7 @@ def bad(rec):
 
 
 def report(bench, w, vdd):
-    recs = periods(w, vdd)
+    recs = periods(w)
     whole = [r for r in recs if r["whole"]]
     lines = []
     put = lambda name, value: lines.append(f"{name} = {value:.6g}")
@@ -235,6 +249,25 @@ def report(bench, w, vdd):
         conducting = [r for r in whole if peak_current(w, r["edge"]) > CONDUCTION]
         put("conducting_periods", len(conducting))
         put("bad_periods", sum(r["charge"] < 0 for r in conducting))
+    elif bench == "slow_powerup":
+        # the macro's own reset release splits the ramp: nothing before it, whole cycles after
+        # V_O ramps, so the reset is read against half of V_O, not of vdd
+        released = crossings(w["t"], w["reset"] - w["vo"] / 2, 0.0, "fall")
+        if len(released) == 0:
+            raise WaveError("the reset never released")
+        release = released[-1]
+        before = w["t"] < release
+        put("release_us", release * 1e6)
+        put("threshold_v", float(np.interp(release, w["t"], w["vo"])))
+        peak = float(np.max(np.abs(w["il"][before])))
+        draw = max_window_average(w["t"], w["imac"], w["t"][0], release, DRAW_WINDOW)
+        put("pre_peak_ma", 1e3 * peak)
+        put("pre_draw_ua", 1e6 * draw)
+        after = [r for r in whole if r["edge"] > release]
+        put("periods_after", len(after))
+        put("bad_after", sum(bad(r) for r in after))
+        broken = len(after) < 2 or any(bad(r) for r in after) or peak > CONDUCTION or draw > PRE_DRAW_LIMIT
+        put("bad", int(broken))
     elif bench == "idle":
         r = recs[0]
         if not r["whole"]:
@@ -253,7 +286,8 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
-        lines = report(bench, load(os.path.join(folder, "waves.txt")), vdd)
+        names = SIGNALS + ["reset"] if bench == "slow_powerup" else SIGNALS
+        lines = report(bench, load(os.path.join(folder, "waves.txt"), names), vdd)
     except WaveError as err:
         print(f"waves: {err}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 * bias: gated beta-multiplier current reference
-.subckt bias en i_ls i_zd i_vi i_dly vo vss
+.subckt bias en i_ls i_zd i_vi i_dly i_check vo vss
 
 * enable inverter
 Xenable_p en_b en vo vo sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; minimum logic, long L to cut leakage
@@ -31,12 +31,14 @@ Xout_ls i_ls pgate vo vo sg13_lv_pmos w=1.5u l=1u ng=3 as=0.29p ad=0.29p ps=3.16
 Xout_zd i_zd pgate vo vo sg13_lv_pmos w=5u l=1u ng=10 as=0.87p ad=0.725p ps=9.48u pd=7.9u ; 10 uA, ten units
 Xout_vi i_vi pgate vo vo sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; 1 uA, one unit
 Xout_dly i_dly pgate vo vo sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; 1 uA, one unit
+Xout_check i_check pgate vo vo sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; 1 uA, one unit
 
 * output pull-downs
 Xoff_ls i_ls en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; small: only holds the line at vss
 Xoff_zd i_zd en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; small: only holds the line at vss
 Xoff_vi i_vi en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; small: only holds the line at vss
 Xoff_dly i_dly en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; small: only holds the line at vss
+Xoff_check i_check en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; small: only holds the line at vss
 
 * wire loads
 Cw_pgate pgate vss 10f
@@ -45,4 +47,5 @@ Cw_ls i_ls vss 20f
 Cw_zd i_zd vss 20f
 Cw_vi i_vi vss 20f
 Cw_dly i_dly vss 20f
+Cw_check i_check vss 20f
 .ends bias

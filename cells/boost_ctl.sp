@@ -3,20 +3,22 @@
 .subckt boost_ctl vo vss lx vi vref clk trim5 trim4 trim3 trim2 trim1 trim0 lsmon
 
 * control
-xseq clk tap done lsoff zout act run ls_cmd hs_cmd damp cls_rst az_ls sel_ls az_zd th_zd vo vss sequencer
-xdly run i_dly tap done vo vss dly
-xbias act i_ls i_zd i_vi i_dly vo vss bias
+xseq clk tap done limit lsoff zout vi_low vo_low act run check ls_cmd hs_cmd damp cls_rst az_ls sel_ls az_zd th_zd vo vss sequencer
+xrst vo_low vo vss vo_reset
+xdly run i_dly tap done limit vo vss dly
+xbias act i_ls i_zd i_vi i_dly i_check vo vss bias
+xchk vi i_check check vi_low vo vss vi_check
 
 * switches
 xps ls_cmd hs_cmd damp lx vi lsmon hs_on vo vss power_stage
 
 * timer: g*V_I into C_LS, compared with VREF
-xvi vi i_vi act cls vo vss vi_conv
-xcls cls cls_rst trim5 trim4 trim3 trim2 trim1 trim0 vo vss cls_array
-xcmpls vref cls i_ls az_ls sel_ls vss lsoff vo vss cmp_az
+xvi vi i_vi act az_ls cls vi_fb vi_fb vo vss vi_conv
+xcls cls cls_rst trim5 trim4 trim3 trim2 trim1 trim0 vss cls_array
+xcmpls vref cls i_ls az_ls sel_ls vss lsoff vo vss ls_sample ls_sample cmp_az
 
 * zero detection: LX against VO across the high side
-xcmpzd vo lx i_zd az_zd hs_on th_zd zout vo vss cmp_az
+xcmpzd vo lx i_zd az_zd hs_on th_zd zout vo vss zd_sample zd_sample cmp_az
 
 * wire loads between blocks
 Cw_cls cls vss 30f
@@ -31,4 +33,8 @@ Cw_bias_ls i_ls vss 20f
 Cw_bias_zd i_zd vss 20f
 Cw_bias_vi i_vi vss 20f
 Cw_bias_dly i_dly vss 20f
+Cw_bias_check i_check vss 20f
+Cw_limit limit vss 10f
+Cw_vi_low vi_low vss 10f
+Cw_vo_low vo_low vss 10f
 .ends boost_ctl

@@ -39,10 +39,20 @@ xld3n lsg lsd2 vss vss sg13_lv_nmos w=48u l=0.13u ng=4 as=12.72p ad=9.12p ps=74.
 xld3p lsg lsd2 vo vo sg13_lv_pmos w=96u l=0.13u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
 
 * high-side driver into 2 pF of gate; the gate is low when on
+* The pull-up lets go with hs_cmd. LX itself then pulls the gate down through the
+* stack below as soon as it rises: LX can rise only once the low side has let go of
+* the inductor current, so this keeps break-before-make. Sensing the low-side gate
+* alone turned the high side on 0.4 ns after LX, and LX overshot V_O by 0.67 V.
 xhnd hs_cmd ls_off hsa vo vss ps_nand2
 xhd1 hsa hsd1 vo vss ps_inv wn=3u wp=6u
 xhd2n hsg hsd1 vss vss sg13_lv_nmos w=24u l=0.13u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-xhd2p hsg hsd1 vo vo sg13_lv_pmos w=48u l=0.13u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
+xhd2p hsg hs_en vo vo sg13_lv_pmos w=48u l=0.13u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
+xhen1 hs_cmd hs_cmdb vo vss ps_inv wn=1u wp=2u
+xhen2 hs_cmdb hs_en vo vss ps_inv wn=4u wp=8u
+* 192u each: LX kicks the floating gate up through the switch's Cgd as it rises, and
+* with 96u LX still passed V_O by 0.6 V at ss_cold on the boost bench
+xhlx hsg lx hs_lx vss sg13_lv_nmos w=192u l=0.13u ng=16 as=40.08p ad=36.48p ps=222.68u pd=198.08u
+xhle hs_lx hs_en vss vss sg13_lv_nmos w=192u l=0.13u ng=16 as=40.08p ad=36.48p ps=222.68u pd=198.08u
 
 * high side fully on, for the zero-detect plate
 xhon1 hsg hsgl vo vss ps_inv wn=2u wp=0.5u
@@ -57,4 +67,5 @@ xmon2 monb lsmon vo vss ps_inv wn=2u wp=4u
 Cw_lx lx vss 200f
 Cw_lsg lsg vss 100f
 Cw_hsg hsg vss 50f
+Cw_hs_en hs_en vss 20f
 .ends power_stage

@@ -1,4 +1,4 @@
-* sequencer: cycle one-shot, phase latches and power-on clear
+* sequencer: cycle one-shot, phase latches, power-on clear and cycle skip
 
 * minimum gates (0.5u n, 1u p: no static current, a few fF of load each)
 .subckt seq_inv a y vo vss
@@ -60,7 +60,7 @@ xn y a vss vss sg13_lv_nmos w=0.3u l={lslow} as=0.087p ad=0.087p ps=1.18u pd=1.1
 xp y a vo vo sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 .ends seq_slow
 
-.subckt sequencer clk tap done lsoff zout act run ls_cmd hs_cmd damp cls_rst az_ls sel_ls az_zd th_zd vo vss
+.subckt sequencer clk tap done limit lsoff zout vi_low vo_low act run check ls_cmd hs_cmd damp cls_rst az_ls sel_ls az_zd th_zd vo vss
 
 * clock input
 xclk1 clk clkb vo vss seq_inv
@@ -75,15 +75,17 @@ xos3 os2 os3 vo vss seq_inv
 xos4 clki os3 rsb vo vss seq_nand2
 xos5 rsb rs vo vss seq_inv
 
-* power-on clear: por stays high until the 0.15u/40u p charges 75 fF, about 0.4 us
+* power-on clear: por is high until the 0.15u/40u p charges 75 fF (about 0.4 us after a
+* step) and while vo_low says V_O is below the level reset's trip. On a ramp slower than
+* about 1 us the capacitor follows V_O, so there vo_low alone holds the clear.
 xpor1 pnode vss vo vo sg13_lv_pmos w=0.15u l=40u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 xcpor pnode vss cap_cmim w=7u l=7u
 xpor2 pnode por1 vo vss seq_inv
-xpor3 por1 porb vo vss seq_inv
+xpor3 por1 vo_low porb vo vss seq_nor2
 xpor4 porb por vo vss seq_inv
 
-* act: set by the edge, cleared by power-on or an accepted zero
-xact1 por zdacc actb act vo vss seq_nor3
+* act: set by the edge, cleared by power-on, an accepted zero or a skip
+xact1 por clear actb act vo vss seq_nor3
 xact2 rs act actb vo vss seq_nor2
 
 * seen: lsoff read low during the low side
@@ -93,11 +95,13 @@ xseen3 lsph lsoffb seensetb vo vss seq_nand2
 xseen4 seensetb seenset vo vss seq_inv
 xlsoffb lsoff lsoffb vo vss seq_inv
 
-* lsend: an accepted lsoff ends the low side and starts the high side
+* lsend: an accepted lsoff or the maximum on-time ends the low side and starts the high side
 xlse1 rs por lsendb lsend vo vss seq_nor3
-xlse2 lsacc lsend lsendb vo vss seq_nor2
+xlse2 lsacc timeout lsend lsendb vo vss seq_nor3
 xlsa1 lsph seen lsoff lsaccb vo vss seq_nand3
 xlsa2 lsaccb lsacc vo vss seq_inv
+xtmo1 lsph limit timeoutb vo vss seq_nand2
+xtmo2 timeoutb timeout vo vss seq_inv
 
 * phases
 xlsp1 act done lsendb lsphb vo vss seq_nand3
@@ -111,7 +115,13 @@ xcbl bnode vss cap_cmim w=12u l=12u
 xbl2 bnode bdone vo vss seq_inv
 xzo zout zoutb vo vss seq_inv
 xzd1 bdone zoutb rsb zdaccb vo vss seq_nand3
-xzd2 zdaccb zdacc vo vss seq_inv
+
+* skip: V_I below the check's threshold between tap and done ends the cycle before the low side
+xdoneb done doneb vo vss seq_inv
+xskip1 tap doneb vi_low skipb vo vss seq_nand3
+xclear zdaccb skipb clear vo vss seq_nand2
+xchk1 act doneb checkb vo vss seq_nand2
+xchk2 checkb check vo vss seq_inv
 
 * commands to the power stage, held off by power-on clear
 xlc1 lsph porb lscb vo vss seq_nand2
@@ -152,4 +162,5 @@ Cw_act act vss 5f
 Cw_lsend lsend vss 5f
 Cw_rs rs vss 5f
 Cw_hsph hsph vss 5f
+Cw_clear clear vss 3f
 .ends sequencer

@@ -69,7 +69,7 @@ def test_integral_of_a_ramp():
 
 
 def test_periods_read_t_on_and_peak():
-    recs = waves.periods(converter(t_on=1.25e-6, ip=25e-3), VDD)
+    recs = waves.periods(converter(t_on=1.25e-6, ip=25e-3))
     assert len(recs) == 2 and all(r["whole"] for r in recs)
     assert recs[0]["t_on"] == pytest.approx([1.25e-6], rel=0.01)
     assert recs[0]["t_phi1"] == pytest.approx([1.5e-6], rel=0.01)
@@ -78,8 +78,8 @@ def test_periods_read_t_on_and_peak():
 
 
 def test_peak_is_per_period_in_both_orders():
-    small_first = waves.periods(converter(ip=20e-3, ip_second=30e-3), VDD)
-    large_first = waves.periods(converter(ip=30e-3, ip_second=20e-3), VDD)
+    small_first = waves.periods(converter(ip=20e-3, ip_second=30e-3))
+    large_first = waves.periods(converter(ip=30e-3, ip_second=20e-3))
     assert [r["ip"] for r in small_first] == pytest.approx([20e-3, 30e-3], rel=0.01)
     assert [r["ip"] for r in large_first] == pytest.approx([30e-3, 20e-3], rel=0.01)
 
@@ -147,7 +147,7 @@ def test_high_side_turn_off_current_is_judged(early_ns, bad, sign):
         w["hsg"][(w["t"] >= hs_end - early_ns * 1e-9) & (w["t"] < hs_end)] = VDD
     w["il"] *= sign
     w["ist"] = np.abs(w["ist"])
-    recs = waves.periods(w, VDD)
+    recs = waves.periods(w)
     assert recs[1]["i_off"][0] == pytest.approx(sign * early_ns * 0.1e-3, abs=0.3e-3)
     assert figure(waves.report("cycles", w, VDD), "bad_periods") == (4 if bad else 0)
 
@@ -293,3 +293,71 @@ def test_second_edge_ignores_the_cut_pulse():
     lines = waves.report("second_edge", w, VDD)
     assert figure(lines, "bad") == 0
     assert figure(lines, "t_on_us") == pytest.approx(1.25, rel=0.01)
+
+
+def ramped(release=150e-6, n_periods=4):
+    """A power-up: reset high until release, no cycle before it, the converter's cycles after."""
+    w = converter(n_periods=n_periods)
+    t = w["t"]
+    early = t < release
+    for name in ("il", "ist", "lsmon", "act", "done", "hs_on", "zout", "blank"):
+        w[name][early] = 0.0
+    w["hsg"][early] = VDD
+    w["imac"][:] = 0.2e-6
+    w["vo"] = VDD * t / 1e-3
+    w["reset"] = np.where(early, w["vo"], 0.0)
+    return w
+
+
+def test_slow_powerup_with_reset_then_whole_cycles_is_good():
+    lines = waves.report("slow_powerup", ramped(), VDD)
+    assert figure(lines, "bad") == 0
+    assert figure(lines, "periods_after") == 2
+    assert figure(lines, "threshold_v") == pytest.approx(0.18, abs=0.005)
+    assert figure(lines, "pre_draw_ua") == pytest.approx(0.2, rel=0.05)
+
+
+def test_slow_powerup_current_before_release_is_bad():
+    w = ramped()
+    w["il"][(w["t"] > 60e-6) & (w["t"] < 61e-6)] = 2e-3
+    lines = waves.report("slow_powerup", w, VDD)
+    assert figure(lines, "pre_peak_ma") == pytest.approx(2.0, rel=0.01)
+    assert figure(lines, "bad") == 1
+
+
+def test_slow_powerup_draw_is_averaged_over_a_microsecond():
+    w = ramped()
+    # 8 uA for 3 us is a draw; 20 uA for 10 ns is a gate switching
+    w["imac"][(w["t"] > 40e-6) & (w["t"] < 43e-6)] = 8e-6
+    w["imac"][(w["t"] > 80e-6) & (w["t"] < 80.01e-6)] = 20e-6
+    lines = waves.report("slow_powerup", w, VDD)
+    assert figure(lines, "pre_draw_ua") == pytest.approx(8.0, rel=0.05)
+    assert figure(lines, "bad") == 1
+    w["imac"][(w["t"] > 40e-6) & (w["t"] < 43e-6)] = 0.2e-6
+    lines = waves.report("slow_powerup", w, VDD)
+    assert figure(lines, "pre_draw_ua") < 0.5
+    assert figure(lines, "bad") == 0
+
+
+def test_slow_powerup_needs_two_whole_periods_after_release():
+    lines = waves.report("slow_powerup", ramped(release=250e-6), VDD)
+    assert figure(lines, "periods_after") == 1
+    assert figure(lines, "bad") == 1
+
+
+def test_slow_powerup_without_release_fails():
+    w = ramped()
+    w["reset"] = w["vo"].copy()
+    with pytest.raises(waves.WaveError):
+        waves.report("slow_powerup", w, VDD)
+
+
+def test_logic_is_read_against_the_supply_as_it_ramps():
+    # at V_O = 0.6 V a 0.6 V logic high never passes half of 1.2 V, but does pass half of V_O
+    w = converter(n_periods=2)
+    for name in ("clk", "lsmon", "act", "done", "hsg"):
+        w[name] *= 0.5
+    w["vo"][:] = 0.6
+    recs = waves.periods(w)
+    assert [r["ls_pulses"] for r in recs] == [1, 1]
+    assert recs[0]["t_on"] == pytest.approx([1.25e-6], rel=0.01)
