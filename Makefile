@@ -30,15 +30,18 @@ signoff:
 sim:
 	signoff sim signoff/boost.toml $(BENCH) --corner $(CORNER)
 
-# each block's shortest bench at the crossed corners, outside CI; figures go to build/crossings.log
+# each block's shortest bench at the crossed corners, outside CI: zero_detect at the ends of the
+# V_I range, the others as their rows run them (two mismatch samples where a row has samples);
+# logs and figures in build/crossings
+comma = ,
 CROSSINGS = ss_hot_low ff_hot_low ff_cold_high sf_cold_low fs_cold_low ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES = bias_start vi_loop cmp_loop ls_offset zero_detect
+CROSSING_CORNERS = $(subst $(eval) ,$(comma),$(strip $(CROSSINGS)))
 
 crossings: layout
-	mkdir -p build
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner || echo "FAILED $$bench $$corner"; \
-	done; done 2>&1 | tee build/crossings.log
+	signoff sim signoff/crossings/crossings.toml zero_detect --corner $(CROSSING_CORNERS) \
+	  --at vi=0.05,0.3 --at code=32 --out build/crossings/converter
+	signoff sim signoff/crossings/crossings.toml bias_start on_time vi_loop cmp_loop ls_offset zd_offset cls_steps \
+	  --corner $(CROSSING_CORNERS) --samples 2 --out build/crossings/blocks
 
 rtl: build/rtl/trim_ctl.vvp
 

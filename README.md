@@ -9,17 +9,24 @@ I_P = C_LS*V_REF/(g*L) is 25 mA whatever V_I and V_O are. The high side then pas
 the storage until a zero-detect comparator sees the inductor current reach zero. C_LS is trimmed at
 test by the trim_ctl logic, which counts T_ON in 100 MHz cycles and binary-searches a 6-bit code.
 
+vi_conv and both comparators are auto-zeroed in phi1, while the converter is idle. Below about
+17 mV the V_I check skips the cycle before the low side, so the macro stays idle at zero input, and
+a maximum on-time (10 to 17 us over the corners) ends a low side that the timer does not. A
+level-sensing reset holds act, the low side and the high side off while V_O is below 0.5 to 1.0 V
+(over the corners) on a slow power-up. The timer core (cls_array, vi_conv, cmp_az) is drawn from the
+kit's device cells, and every row simulates it from its extracted layout.
+
 ```
  V_G --3R--+-- VI -----------------------------+------------------------+ damping switch (idle)
            |100uF   L 10uH + 0.1R              |                        |
            +--------UUU------ LX ---+----------|----[power_stage]-------+
-                                    |          |    LS NMOS, HS PMOS, tapered drivers
+                                    |          |    LS NMOS, HS PMOS, tapered drivers, LX-sensed HS turn-on
    VO (storage 1 mF) ---------------+          |        ^ ls_cmd  ^ hs_cmd  ^ damp
    CLK --edge--> [sequencer] ------------------+--------+---------+
-                  ^ tap, done   ^ lsoff       ^ zout
-                 [dly]       [cmp_az LS]   [cmp_az ZD] <- VO, LX, threshold step
-                  ^ bias      ^ CLS vs VREF
-                 [bias] --> currents to dly, both cmp_az, vi_conv
+          ^ vo_low ^ tap, done, limit ^ lsoff  ^ zout   ^ vi_low
+     [vo_reset]  [dly]        [cmp_az LS]  [cmp_az ZD] <- VO, LX, threshold step
+                  ^ bias       ^ CLS vs VREF           [vi_check] <- VI
+                 [bias] --> currents to dly, both cmp_az, vi_conv, vi_check
                  [vi_conv] -- g*V_I --> CLS = [cls_array] <- TRIM[5:0] <- trim_ctl (SV)
                                                    LSMON (LS gate copy) ------^
 ```

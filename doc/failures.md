@@ -1,7 +1,7 @@
 # Design failures
 
-Each failure met while building the first cut, with its cause and the fix. Block owners' notes are
-included as they were reported from their own block benches.
+Each failure met in design and layout, with its cause and the fix. Block notes are given as they
+were found on each block's own benches.
 
 ## Sequencer and power stage
 
@@ -51,6 +51,18 @@ included as they were reported from their own block benches.
 | ZD error of +1.3 to +1.5 mA at tt and +2.4 mA at ff_hot, close to the 3 mA limit | A 6.5 mV threshold ends HS about 1 mA early once the comparator's 10 ns delay is counted | Threshold capacitor from 1.75 to 1.35 um square, V_th near 4 mV |
 | The stretch 30 mV cycles runs at ss_cold and ff_hot stopped with "timestep too small" exactly at a CLK edge | The timestep guide repeated every 100 us from t_edge, so one of its breakpoints fell a rounding error away from each CLK edge | The guide starts 110 ns before each edge |
 | Runs stopped with "timestep too small" at the delay line's stage edges, at tt, ss_cold and both V_I ranges, whatever the tolerances | The latch NMOS of each delay stage made a regenerative snap that Newton could not follow from the step sizes of the slow ramp | Latch devices removed; the sense gain alone gives an edge of a few tens of ns and T_phi1 moved by 3 ns at ss_cold |
+
+## Zero input, power-up and dead time
+
+| failure | cause | fix |
+|---|---|---|
+| The macro never idled at V_I = 0 (60 uA from V_O without a break) | No maximum on-time and no lockout | A V_I check skips the cycle below about 17 mV; a fourth delay stage ends the low side after 10 to 17 us |
+| Timed-out cycles at 10 mV would lose charge | The controller draws about 60 uA through the low side, more than a 10 mV cycle brings | V_I is judged in phi1, so the macro stays idle below the check's threshold |
+| The first maximum on-time ran 4.4 us at ff_hot and 15.4 us at ss_cold | A ramp rising from vss to the NMOS threshold: the trip level and the bias current both fall at ff_hot | The ramp falls from vo through a 1/8 stacked copy, as the phi1 stages do: 10.1 to 16.7 us |
+| LX still passed V_O by 0.6 V at ss_cold with a 96 um LX-sensed pull-down | The released high-side gate floated and LX kicked it up through Cgd | A 192 um stack and a 4/8 um hs_en driver: 0.22 V |
+| The first level-sensing resets released again at low V_O and spread by 0.35 V over corners | Sums of PMOS and NMOS thresholds, whose slopes in weak inversion cross | A divider-fed comparison that holds the reset at low V_O |
+| The reset's hysteresis stack oscillated and turned the hysteresis round | Floating stack nodes, and gate leakage loading the nA tap | A PMOS in the divider, switched by the output |
+| The power-up bench read a 0.15 ns low-side pulse at V_O of 0.6 V | Logic levels were read at half of the corner's supply, above V_O during the ramp | Logic is read against half of V_O as it is |
 
 ## vi_conv auto-zero and layout
 

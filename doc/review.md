@@ -1,27 +1,49 @@
 # Review status
 
-Each finding of the design review, the bench or case that shows it, and what that run showed.
-Every figure is from the schematic netlists, in the CI run of `signoff run signoff/boost.toml` on
-2026-12-20 (`.ci/run` in a clean clone, the run the README's results table comes from), unless the
-row names another run.
+Each finding of the design reviews, the bench or case that shows it, and what that run showed.
+Unless a row names another run, every figure comes from the development run of
+`signoff run signoff/boost.toml` on 2026-12-21 (started at commit 'Timer bench: phi1 and the
+maximum on-time against T_ON at 30 mV and code 63'), with cls_array, vi_conv and cmp_az simulated
+from their extracted layouts and the other cells from their schematics. The CI run of the same
+design is summarised in the README.
+
+## Review of the plan
 
 | # | finding | test | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | R1 | CLK level read as a request | cycles: one whole cycle in each of four periods with the 50% duty CLK; short_clk: 20 ns CLK pulses | met at 50 and 30 mV; short_clk 0 bad periods | cycles met | cycles met |
-| R2 | lock-up from power-up latch states | powerup_clear: act, lsend and seen in each of 8 states with the power-on capacitor empty | met in all 8 states: inductor current before the edge at most 1.9 uA, one whole cycle after it | not run (a logic case) | not run |
-| R3 | delay line never reset between cycles | cycles prints T_phi1 of every period | 1.649 us in period 1, 1.648 us in period 4 | 2.048 / 2.048 us | 1.271 / 1.271 us |
-| R4 | runt LS pulse at the phi1 handover | T_ON of each cycle (cycles, boost, trim) | 5.32 us at 50 mV, 8.91 us at 30 mV, 1.33 us at 200 mV; none under 0.5 us | 6.42 / 10.78 us | 4.37 / 7.33 us |
+| R2 | lock-up from power-up latch states | powerup_clear: act, lsend and seen in each of 8 states with the power-on capacitor empty | met in all 8 states | not run (a logic case) | not run |
+| R3 | delay line never reset between cycles | cycles prints T_phi1 of every period; phi1_time row (on_time bench) | 1.671 us in periods 1 and 4 (50 mV) | 2.075 / 2.074 us | 1.289 / 1.289 us |
+| R4 | runt LS pulse at the phi1 handover | T_ON of each cycle (cycles, boost, trim) | 5.28 us at 50 mV, 8.82 us at 30 mV, 1.33 us at 200 mV; none under 0.5 us | 6.17 / 10.35 us | 4.51 / 7.54 us |
 | R5 | auto-zero reference undefined, LX sampled | zero_detect at 50, 100, 200 and 300 mV; ls_offset runs the same phase sequence | every cycle ends at ZD | every cycle ends at ZD | every cycle ends at ZD |
-| R6 | ZD auto-zero cancels its own threshold | zero_detect prints i_L at HS turn-off (row zd_error) | +0.40 to +0.67 mA | -0.23 to +0.13 mA | +0.99 to +1.22 mA |
-| R7 | ZD read while saturated | zero_detect prints the ZD recovery and the blanking, both from the plate's move to LX | recovery 1.3 ns, blanking 62 ns | 1.5 ns, 78 ns (50 mV included) | 1.2 ns, 57 ns |
-| R8 | ZD error budget | row zd_error at every corner and V_I, limit +/-3 mA | met, worst +0.67 mA | met, worst -0.23 mA | met, worst +1.22 mA |
-| R9 | idle leakage at ff_hot | idle at every corner (only tt is bound); eta_100mv at ff_hot | 0.085 uA | 0.031 uA (`signoff sim ... idle --corner ss_cold`, run before the last circuit changes) | 1.83 uA against a 3 uA budget (the same kind of run); eta_100mv 64.4% against 55% |
-| R10 | trimmed I_P droop; array short at bcs | trim prints each step's count and the found code | code 26, last count 127, I_P 24.63 mA | code 8, last count 127, I_P 24.44 mA | code 49, last count 125, I_P 24.71 mA |
-| R11 | LX rings through idle | cycles prints LX's settling to within 10 mV of V_I after the cycle; bench run times in the README | 38 ns | 45 ns | 46 ns |
-| S1 | HS on at zero current from power-up or at V_I = 0 | powerup_clear states with lsend = 1; upset_restart | met | not run | not run |
-| S2 | restart with act high skips phi1 | upset_restart: the 8 states with the power-on capacitor full, so the latches survive to the first edge | met in all 8 states | not run | not run |
+| R6 | ZD auto-zero cancels its own threshold | zero_detect prints i_L at HS turn-off (row zd_error) | +0.03 to +0.44 mA | -0.77 to -0.23 mA | +0.81 to +1.15 mA |
+| R7 | ZD read while saturated | zero_detect prints the ZD recovery and the blanking, both from the plate's move to LX | recovery 3.9 ns, blanking 62 ns | 6.0 ns, 79 ns | 0.45 ns, 57 ns |
+| R8 | ZD error budget | row zd_error at every corner and V_I, limit +/-3 mA; zd_offset, 30 samples | met, worst +0.44 mA; ZD offset mean 1.21 mV, 3 sigma band 0.93 to 1.48 mV | met, worst -0.77 mA | met, worst +1.15 mA |
+| R9 | idle leakage at ff_hot | idle at tt (bound); eta_100mv at every corner | 0.185 uA | see the pending list | see the pending list; eta_100mv 62.8% against 55% |
+| R10 | trimmed I_P droop; array short at bcs | trim prints each step's count and the found code | code 24, last count 126, I_P 24.38 mA | code 10, last count 126, I_P 24.53 mA | code 45, last count 125, I_P 24.67 mA |
+| R11 | LX rings through idle | cycles prints LX's settling to within 10 mV of V_I after the cycle | 36 ns | 53 ns | 46 ns |
+| S1 | HS on at zero current from power-up or at V_I = 0 | powerup_clear states with lsend = 1; upset_restart; idle_vi0 | met | not run | not run |
+| S2 | restart with act high skips phi1 | upset_restart: the 8 states with the power-on capacitor full; second_edge: a second CLK edge in phi1, in the low side and in the high side | met in all 8 states; second_edge met at all three points (T_ON 1.33 us, turn-off +0.28 to +0.29 mA) | not run | not run |
 | S3 | idle window missed the first 20 us after the cycle | idle averages from act falling to the next edge; a unit test with a 4 uA tail of 15 us over 0.3 uA | the unit test reads the tail (0.88 uA expected and read) | | |
 
-Not run: the V_I = 0 case of S1 with a vi_conv offset has no bench of its own. The restart by an
-edge in the middle of a cycle is covered only through upset_restart's states, not by a bench that
-puts a second edge into a running cycle.
+## Review of the first landing
+
+| # | finding | test | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| F1 | the macro never idles at V_I = 0 | idle_vi0 (average draw from V_O at V_I = 0 over two periods, <= 2 uA at tt); net_10mv (periods at 10 mV with conduction and negative net charge); max_on_time (on_time bench: maximum on-time over T_ON at 30 mV and code 63) | idle_vi0 1.24 uA; net_10mv 0 bad, no conduction; on-time 13.5 us, ratio 1.24 | idle_vi0 1.05 uA, net_10mv 0 bad (one run each of `signoff sim`, before the last power-stage sizing); ratio 1.37 | idle_vi0 3.71 uA (not bound; leakage), net_10mv 0 bad (same kind of run); ratio 1.10 |
+| F2 | vi_conv offset of 7.3 mV sigma | vi_offset: 30 samples at tt, from T_ON at 50 and 200 mV; vi_loop_pm and vi_az_loop_pm at every corner; the trim bench's found codes | offset mean +0.18 mV, sigma 0.32 mV, 3 sigma band -0.79 to +1.15 mV; trim code 24 | trim code 10 | trim code 45; with the offset's 3 sigma share (0.6% of I_P at 200 mV, under one code) every code stays inside 4 to 59 |
+| F3 | the cycle check passed a cycle with no zero detection | every period of cycles, boost, efficiency and short_clk needs one HS pulse ending within 3 mA (rows boost_cycles, efficiency_cycles, cycles_50mv, short_clk); unit test test_a_stuck_high_side_is_a_bad_period on tests/cases/hs_stuck_waves.txt | 0 bad periods in every bench; the unit test reads 4 bad periods of 4 | 0 bad periods | 0 bad periods |
+| F4 | power-on clear works only for a supply step | slow_powerup: V_O ramps 0 to 1.2 V in 1 ms with CLK running | reset released at 0.808 V; 0.089 mA and 0.75 uA before it; 3 whole periods after it | see the pending list | see the pending list |
+| F5 | LX overshoots V_O in the dead time | lx_overshoot (boost bench, max(LX - V_O) <= 0.4 V); every converter bench prints max(LX - V_O) and min(LX) per period | 0.186 V | 0.220 V | 0.268 V |
+| F6 | I_P moves with V_I (information) | zero_detect prints I_P at each V_I (code 32); the model rows compare it once the model exists | 24.3, 25.4, 26.1, 26.5 mA at 50, 100, 200, 300 mV | 27.6, 29.2, 30.3, 30.9 mA | 21.0, 21.8, 22.3, 22.6 mA |
+| F7 | two documentation folders | docs/ merged into doc/ | | | |
+
+Not run: second_edge, powerup_clear and upset_restart at ss_cold and ff_hot (logic cases, bound at
+tt). V_I = 0 with either sign of vi_conv's offset: the V_I check's threshold (about 17 mV at tt in
+a DC sweep of the cell alone, 13.8 to 18.9 mV over 20 mismatch seeds) is far above vi_conv's
+residual offset (3 sigma under 1.2 mV), so idle_vi0 at the nominal part stands for both signs;
+no bench runs it with a mismatch sample.
+
+## Crossed corners
+
+See the section of that name in the README.
