@@ -24,8 +24,10 @@ xload_out out1 mirror1 vo vo sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58
 * wire, so that benches/cmp_loop.sp can open the auto-zero loop there.
 
 * stage 2, auto-zeroed on its own coupling capacitor
-* Its switch opens two gate delays after the sample switch, well before th or sel can
-* move the sample node. Stage 1 offset and stage 2 mismatch then cancel, not just shrink by A1.
+* Its switch opens two gate delays after the sample switch. The sequencer moves sel and th
+* only 0.1 to 0.8 ns after az falls, so the two openings and the plate move overlap; the
+* offset rows are met with that order. Stage 1 offset and stage 2 mismatch then cancel, not
+* just shrink by A1.
 xcouple_cap gate2 out1 cap_cmim w=11.5u l=11.5u $ 0.2 pF, large against stage 2 gate leakage
 xstage2_enable stage2_source bias_off vo vo sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ cuts stage 2 with the bias off, nothing on gate2 to leak
 xstage2 out2 gate2 stage2_source vo sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ narrow: out2 rests near mid-supply in auto-zero

@@ -141,7 +141,7 @@ xdmp3 damp_i damp vo vss seq_inv
 * timing capacitor held at zero outside the low side
 xcr1 lsph cls_rst vo vss seq_inv
 
-* LS comparator: auto-zero in phi1a, plate to CLS a few ns after the tap
+* LS comparator: auto-zero in phi1a, plate to CLS one slow stage after the tap
 xtap1 tap tapb vo vss seq_inv
 xazl1 act tapb azlb vo vss seq_nand2
 xazl2 azlb az_ls vo vss seq_drv
@@ -150,7 +150,7 @@ xtd2 td1 td2 vo vss seq_inv
 xsel1 act td2 sellb vo vss seq_nand2
 xsel2 sellb sel_ls vo vss seq_drv
 
-* ZD comparator: auto-zero until the high side, threshold step a few ns later
+* ZD comparator: auto-zero until the high side, threshold step one slow stage later
 xazz1 act lsendb azzb vo vss seq_nand2
 xazz2 azzb az_zd vo vss seq_drv
 xthd1 hsph thd1 vo vss seq_slow lslow=1u

@@ -47,7 +47,11 @@ def main(path, run, limits_path="signoff/boost.limits.toml"):
                 cells.append("not run")
             elif row.get("samples"):
                 # signoff writes the statistic's two ends for a row with samples
-                cells.append(f"{min(values):.3g} to {max(values):.3g} ({row['statistic']}, {row['samples']} samples)")
+                # a row without a statistic holds every sample: its worst sample stands
+                if "statistic" in row:
+                    cells.append(f"{min(values):.3g} to {max(values):.3g} ({row['statistic']}, {row['samples']} samples)")
+                else:
+                    cells.append(f"{worst(values, low, high):.4g} (worst of {row['samples']} samples)")
             else:
                 cells.append(f"{worst(values, low, high):.4g}")
         source = found.get("netlist", "no figure") if found else "no figure"
