@@ -85,10 +85,10 @@ cells alone "configured". The run ended SIGNOFF OPEN: every row with a bench is 
 parts not built yet (the model, the logic bench and reset test, the OpenROAD flow) stand in
 signoff/pending. The untrimmed I_P is a stretch row reported at every corner and is missed at
 ss_cold and ff_hot; trimming brings it to 24.4 to 24.7 mA (found codes 24 at tt, 10 at ss_cold, 45
-at ff_hot). Runs that started after the timestep guide was regenerated in that run (second_edge,
-idle_vi0, net_10mv, slow_powerup, vi_offset, zd_offset, on_time and the fault) used the committed
-guide; the others the previous one, whose window was 14 us at every V_I. Each drawn cell's own
-configuration ends SIGNOFF PASS (runs of 2026-12-21) (zero DRC errors, LVS match, its row met): cls_array (34,732 um2,
+at ff_hot). The timestep guide was regenerated while that run went on: boost, cycles, efficiency,
+idle, trim, zero_detect at code 32 and some powerup states used the previous guide, whose window
+was 14 us at every V_I, and the later runs the committed one. Each drawn cell's own configuration
+ended SIGNOFF PASS in its run of 2026-12-21, with zero DRC errors, an LVS match and its row met: cls_array (34,732 um2,
 steps 68.8 to 77.8 fF against a limit near 81 fF, and its planted layout fault caught by LVS),
 vi_conv (30,688 um2, offset 3 sigma band -0.78 to +1.16 mV) and cmp_az (18,019 um2, LS delay 22.0,
 27.7 and 18.3 ns at tt, ss_cold and ff_hot). The plot below is i_L and the phases of the first
