@@ -85,9 +85,9 @@ cells alone "configured". The run ended SIGNOFF OPEN: every row with a bench is 
 parts not built yet (the model, the logic bench and reset test, the OpenROAD flow) stand in
 signoff/pending. The untrimmed I_P is a stretch row reported at every corner and is missed at
 ss_cold and ff_hot; trimming brings it to 24.4 to 24.7 mA (found codes 24 at tt, 10 at ss_cold, 45
-at ff_hot). The timestep guide was regenerated while that run went on: boost, cycles, efficiency,
-idle, trim, zero_detect at code 32 and some powerup states used the previous guide, whose window
-was 14 us at every V_I, and the later runs the committed one. Each drawn cell's own configuration
+at ff_hot). boost, cycles, efficiency, idle, trim, zero_detect at code 32 and some powerup states ran with
+the committed timestep guide (a 14 us window after every edge); the later runs of that run used a
+trial guide whose window followed V_I, which has since been withdrawn (see Run time). Each drawn cell's own configuration
 ended SIGNOFF PASS in its run of 2026-12-21, with zero DRC errors, an LVS match and its row met: cls_array (34,732 um2,
 steps 68.8 to 77.8 fF against a limit near 81 fF, and its planted layout fault caught by LVS),
 vi_conv (30,688 um2, offset 3 sigma band -0.78 to +1.16 mV) and cmp_az (18,019 um2, LS delay 22.0,
@@ -101,7 +101,7 @@ cycle of the boost bench at tt from an earlier run; doc/core_layout.png shows th
 ### Crossed corners
 
 Each block's shortest bench ran once at seven crossings of the rated ranges (`make crossings`,
-2026-12-21, extracted core): ss at 70 C and 1.08 V; ff at 70 C and 1.08 V; ff at 0 C and 1.32 V;
+2026-12-21, extracted core, zero_detect with the trial guide): ss at 70 C and 1.08 V; ff at 70 C and 1.08 V; ff at 0 C and 1.32 V;
 sf and fs at 0 C and 1.08 V; ss with low R and C (bcs) at 0 C and 1.08 V; ff with high R and C
 (wcs) at 70 C and 1.32 V. zero_detect ran at 50 and 300 mV (code 32), the sampled rows with two
 mismatch samples.
@@ -123,9 +123,10 @@ The development run above took 66 minutes on 8 cores and 398 CPU-minutes, with o
 sharing the machine during its first half. A converter run costs about twice what it did on the
 first cut (zero_detect at 200 mV: 183 s against 94 to 101 s, both with all cores busy): the
 extracted core adds about 1,300 capacitors, and the new cells (vi_check, vo_reset, the fourth delay
-stage, the LX-sensed turn-on) about 60 transistors. The timestep guide's window now follows V_I, which cut the timepoints of a
-zero_detect run at 200 mV by 27% (4,102 against 5,596). CI is still well over its aim of about 30
-minutes; see signoff/pending.
+stage, the LX-sensed turn-on) about 60 transistors. A timestep guide whose window followed V_I cut the timepoints of a
+zero_detect run at 200 mV by 27% (4,102 against 5,596), but in a later run it stopped efficiency at
+ss_cold with "timestep too small" on node vi at the second CLK edge, so the 14 us guide is back. CI
+is still well over its aim of about 30 minutes; see signoff/pending.
 
 ## Use
 

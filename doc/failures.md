@@ -103,4 +103,5 @@ simulates cls_array from its layout; a schematic run of the converter has the wr
 
 | failure | cause | fix |
 |---|---|---|
+| efficiency at ss_cold stopped with "timestep too small, trouble with node vi" at the second CLK edge | A trial timestep guide whose window followed V_I left the steps free to grow between windows in a way the 14 us guide did not; not analysed further | The 14 us guide restored; the trial is not used |
 | The restart bench read a negative T_ON when the second edge fell in the low side | It paired the first LS start after the edge with the first LS end after it, which was the end of the cut pulse | Each pulse is counted from its start after the edge to its own end |
