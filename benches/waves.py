@@ -73,11 +73,15 @@ def efficiency(w, t1, t2):
     return 100.0 * e_out / e_in, e_in, e_out
 
 
+def logic_edges(w, name, edge):
+    """Edges of a logic signal, read against half of V_O as it is (it ramps in the power-up benches)."""
+    return crossings(w["t"], w[name] - w["vo"] / 2, 0.0, edge)
+
+
 def periods(w):
     """One record per CLK period: its cycles, T_ON, I_P, zero-detect error and charge."""
     t = w["t"]
-    # logic levels against half of V_O as it is, which ramps in the power-up benches
-    level = lambda name, edge: crossings(t, w[name] - w["vo"] / 2, 0.0, edge)
+    level = lambda name, edge: logic_edges(w, name, edge)
     edges = level("clk", "rise")
     if len(edges) == 0:
         raise WaveError("no CLK edge in the run")
@@ -154,7 +158,7 @@ def bad(rec):
     return rec["hs_pulses"] != 1 or len(rec["i_off"]) != 1 or abs(rec["i_off"][0]) > ZD_LIMIT
 
 
-def report(bench, w, vdd):
+def report(bench, w):
     recs = periods(w)
     whole = [r for r in recs if r["whole"]]
     lines = []
@@ -209,9 +213,9 @@ def report(bench, w, vdd):
             raise WaveError("the high side never turned off")
         put("i_off_ma", recs[0]["i_off"][0] * 1e3)
         # ZD recovery: plate on LX to the first 'not zero'; blanking: plate on LX to zd read
-        plate = crossings(w["t"], w["hs_on"], vdd / 2, "rise")
-        recovered = crossings(w["t"], w["zout"], vdd / 2, "rise")
-        read = crossings(w["t"], w["blank"], vdd / 2, "rise")
+        plate = logic_edges(w, "hs_on", "rise")
+        recovered = logic_edges(w, "zout", "rise")
+        read = logic_edges(w, "blank", "rise")
         start = [x for x in plate if x > recs[0]["edge"]]
         if not start:
             raise WaveError("the ZD plate never moved to LX")
@@ -221,11 +225,11 @@ def report(bench, w, vdd):
         put("zd_recovery_ns", after(recovered)[0] * 1e9)
         put("blanking_ns", after(read)[0] * 1e9)
     elif bench == "second_edge":
-        edges = crossings(w["t"], w["clk"], vdd / 2, "rise")
+        edges = logic_edges(w, "clk", "rise")
         if len(edges) != 2:
             raise WaveError(f"{len(edges)} CLK edges, expected two")
         second = edges[1]
-        after = lambda edge, name: [x for x in crossings(w["t"], w[name], vdd / 2, edge) if x > second]
+        after = lambda edge, name: [x for x in logic_edges(w, name, edge) if x > second]
         # a pulse counts from its start after the second edge to its first end: the cut one does not
         pulses = lambda starts, stops: [(a, min([b for b in stops if b > a], default=np.nan)) for a in starts]
         ls = pulses(after("rise", "lsmon"), after("fall", "lsmon"))
@@ -251,8 +255,7 @@ def report(bench, w, vdd):
         put("bad_periods", sum(r["charge"] < 0 for r in conducting))
     elif bench == "slow_powerup":
         # the macro's own reset release splits the ramp: nothing before it, whole cycles after
-        # V_O ramps, so the reset is read against half of V_O, not of vdd
-        released = crossings(w["t"], w["reset"] - w["vo"] / 2, 0.0, "fall")
+        released = logic_edges(w, "reset", "fall")
         if len(released) == 0:
             raise WaveError("the reset never released")
         release = released[-1]
@@ -284,10 +287,9 @@ def report(bench, w, vdd):
 def main(argv):
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
         names = SIGNALS + ["reset"] if bench == "slow_powerup" else SIGNALS
-        lines = report(bench, load(os.path.join(folder, "waves.txt"), names), vdd)
+        lines = report(bench, load(os.path.join(folder, "waves.txt"), names))
     except WaveError as err:
         print(f"waves: {err}", file=sys.stderr)
         return 1

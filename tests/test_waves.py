@@ -101,13 +101,13 @@ def test_zero_detect_error_has_its_sign():
     # the high side turns off 10 ns early, with 1 mA still flowing
     hs_end = 1e-6 + 1.5e-6 + 1.25e-6 + 0.25e-6
     w["hsg"][(w["t"] >= hs_end - 10e-9) & (w["t"] < hs_end)] = VDD
-    assert figure(waves.report("zero_detect", w, VDD), "i_off_ma") == pytest.approx(1.0, abs=0.3)
+    assert figure(waves.report("zero_detect", w), "i_off_ma") == pytest.approx(1.0, abs=0.3)
     w["il"] *= -1
-    assert figure(waves.report("zero_detect", w, VDD), "i_off_ma") == pytest.approx(-1.0, abs=0.3)
+    assert figure(waves.report("zero_detect", w), "i_off_ma") == pytest.approx(-1.0, abs=0.3)
 
 
 def test_zero_detect_reads_recovery_and_blanking():
-    lines = waves.report("zero_detect", converter(n_periods=1), VDD)
+    lines = waves.report("zero_detect", converter(n_periods=1))
     assert figure(lines, "zd_recovery_ns") == pytest.approx(5.0, abs=1.0)
     assert figure(lines, "blanking_ns") == pytest.approx(60.0, abs=1.0)
 
@@ -116,25 +116,25 @@ def test_zero_detect_without_the_plate_move_fails():
     w = converter(n_periods=1)
     w["hs_on"][:] = 0
     with pytest.raises(waves.WaveError):
-        waves.report("zero_detect", w, VDD)
+        waves.report("zero_detect", w)
 
 
 def test_a_missing_cycle_is_a_bad_period():
     w = converter(n_periods=4)
     w["lsmon"][(w["t"] > 201e-6) & (w["t"] < 301e-6)] = 0
-    assert figure(waves.report("cycles", w, VDD), "bad_periods") == 1
+    assert figure(waves.report("cycles", w), "bad_periods") == 1
 
 
 def test_negative_charge_is_a_bad_period():
     w = converter(n_periods=4)
     w["ist"][(w["t"] > 101e-6) & (w["t"] < 201e-6)] *= -1
-    assert figure(waves.report("cycles", w, VDD), "bad_periods") == 1
+    assert figure(waves.report("cycles", w), "bad_periods") == 1
 
 
 def test_a_stuck_high_side_is_a_bad_period():
     # every period of this case empties the inductor through the body diode, with no HS pulse
     w = waves.load(os.path.join(CASES, "hs_stuck_waves.txt"))
-    assert figure(waves.report("cycles", w, VDD), "bad_periods") == 4
+    assert figure(waves.report("cycles", w), "bad_periods") == 4
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -149,14 +149,14 @@ def test_high_side_turn_off_current_is_judged(early_ns, bad, sign):
     w["ist"] = np.abs(w["ist"])
     recs = waves.periods(w)
     assert recs[1]["i_off"][0] == pytest.approx(sign * early_ns * 0.1e-3, abs=0.3e-3)
-    assert figure(waves.report("cycles", w, VDD), "bad_periods") == (4 if bad else 0)
+    assert figure(waves.report("cycles", w), "bad_periods") == (4 if bad else 0)
 
 
 def test_two_high_side_pulses_are_a_bad_period():
     w = converter(n_periods=4)
     hs = 1e-6 + 2 * waves.PERIOD + 1.5e-6 + 1.25e-6
     w["hsg"][(w["t"] >= hs + 100e-9) & (w["t"] < hs + 110e-9)] = VDD
-    assert figure(waves.report("cycles", w, VDD), "bad_periods") == 1
+    assert figure(waves.report("cycles", w), "bad_periods") == 1
 
 
 @pytest.mark.parametrize("first, second", [(0.5, 0.2), (0.2, 0.5)])
@@ -166,7 +166,7 @@ def test_lx_overshoot_is_per_period_and_worst_over_the_run(first, second):
         hs = 1e-6 + k * waves.PERIOD + 1.5e-6 + 1.25e-6
         w["lx"][(w["t"] >= hs) & (w["t"] < hs + 5e-9)] = VDD + over
         w["lx"][(w["t"] >= hs + 50e-9) & (w["t"] < hs + 55e-9)] = -0.1 * (k + 1)
-    lines = waves.report("boost", w, VDD)
+    lines = waves.report("boost", w)
     assert figure(lines, "p1_lx_over_v") == pytest.approx(first)
     assert figure(lines, "p2_lx_over_v") == pytest.approx(second)
     assert figure(lines, "lx_over_v") == pytest.approx(0.5)
@@ -179,7 +179,7 @@ def test_idle_current_starts_at_the_cycle_end():
     end = 1e-6 + 1.5e-6 + 1.25e-6 + 0.25e-6
     # 4 uA for 15 us right after the cycle must show in the average
     w["imac"][(w["t"] >= end) & (w["t"] < end + 15e-6)] = 4e-6
-    value = figure(waves.report("idle", w, VDD), "i_ua")
+    value = figure(waves.report("idle", w), "i_ua")
     assert value == pytest.approx(0.3 + 3.7 * 15 / 96, rel=0.02)
 
 
@@ -211,7 +211,7 @@ def restarted():
 
 
 def test_second_edge_with_one_whole_cycle_is_good():
-    lines = waves.report("second_edge", restarted(), VDD)
+    lines = waves.report("second_edge", restarted())
     assert figure(lines, "bad") == 0
     assert figure(lines, "t_on_us") == pytest.approx(1.25, rel=0.01)
 
@@ -220,19 +220,19 @@ def test_second_edge_followed_by_a_runt_is_bad():
     w = restarted()
     # a 0.3 us low-side pulse ahead of the whole one
     w["lsmon"] += square(w["t"], 1.1e-6, 0.3e-6)
-    assert figure(waves.report("second_edge", w, VDD), "bad") == 1
+    assert figure(waves.report("second_edge", w), "bad") == 1
 
 
 def test_second_edge_with_high_side_ending_early_is_bad():
     w = restarted()
     hs_end = 1e-6 + 1.5e-6 + 1.25e-6 + 0.25e-6
     w["hsg"][(w["t"] >= hs_end - 100e-9) & (w["t"] < hs_end)] = VDD
-    assert figure(waves.report("second_edge", w, VDD), "bad") == 1
+    assert figure(waves.report("second_edge", w), "bad") == 1
 
 
 def test_second_edge_needs_two_edges():
     with pytest.raises(waves.WaveError):
-        waves.report("second_edge", converter(n_periods=1), VDD)
+        waves.report("second_edge", converter(n_periods=1))
 
 
 def skipped(n_periods=2):
@@ -246,7 +246,7 @@ def skipped(n_periods=2):
 
 
 def test_idle_vi0_averages_the_draw_over_whole_periods():
-    lines = waves.report("idle_vi0", skipped(), VDD)
+    lines = waves.report("idle_vi0", skipped())
     assert figure(lines, "i_ua") == pytest.approx((60 * 1.6 + 0.1 * 98.4) / 100, rel=0.01)
     assert figure(lines, "conducting_periods") == 0
     assert figure(lines, "bad_periods") == 0
@@ -256,7 +256,7 @@ def test_net_10mv_counts_only_conducting_periods_at_a_loss():
     # 3.1 nC into storage in the first period's high side, none in the second; 40 uA drawn throughout
     w = converter(ip_second=0.0)
     w["ist"] -= 40e-6
-    lines = waves.report("net_10mv", w, VDD)
+    lines = waves.report("net_10mv", w)
     assert figure(lines, "conducting_periods") == 1
     assert figure(lines, "bad_periods") == 1
 
@@ -264,7 +264,7 @@ def test_net_10mv_counts_only_conducting_periods_at_a_loss():
 def test_net_10mv_passes_a_conducting_period_with_charge_gained():
     w = converter()
     w["ist"] -= 10e-6
-    lines = waves.report("net_10mv", w, VDD)
+    lines = waves.report("net_10mv", w)
     assert figure(lines, "conducting_periods") == 2
     assert figure(lines, "bad_periods") == 0
 
@@ -275,7 +275,7 @@ def test_net_10mv_sees_reverse_current_as_conduction():
     back = (w["t"] >= 101.7e-6) & (w["t"] < 101.8e-6)
     w["il"][back] = -5e-3
     w["ist"][back] = -5e-3
-    lines = waves.report("net_10mv", w, VDD)
+    lines = waves.report("net_10mv", w)
     assert figure(lines, "conducting_periods") == 1
     assert figure(lines, "bad_periods") == 1
 
@@ -283,14 +283,14 @@ def test_net_10mv_sees_reverse_current_as_conduction():
 def test_low_vi_benches_need_two_whole_periods():
     for bench in ("idle_vi0", "net_10mv"):
         with pytest.raises(waves.WaveError):
-            waves.report(bench, skipped(n_periods=1), VDD)
+            waves.report(bench, skipped(n_periods=1))
 
 
 def test_second_edge_ignores_the_cut_pulse():
     w = restarted()
     # the second edge cuts a low-side pulse that started 0.3 us before it
     w["lsmon"] += square(w["t"], 0.7e-6, 0.32e-6)
-    lines = waves.report("second_edge", w, VDD)
+    lines = waves.report("second_edge", w)
     assert figure(lines, "bad") == 0
     assert figure(lines, "t_on_us") == pytest.approx(1.25, rel=0.01)
 
@@ -310,7 +310,7 @@ def ramped(release=150e-6, n_periods=4):
 
 
 def test_slow_powerup_with_reset_then_whole_cycles_is_good():
-    lines = waves.report("slow_powerup", ramped(), VDD)
+    lines = waves.report("slow_powerup", ramped())
     assert figure(lines, "bad") == 0
     assert figure(lines, "periods_after") == 2
     assert figure(lines, "threshold_v") == pytest.approx(0.18, abs=0.005)
@@ -320,7 +320,7 @@ def test_slow_powerup_with_reset_then_whole_cycles_is_good():
 def test_slow_powerup_current_before_release_is_bad():
     w = ramped()
     w["il"][(w["t"] > 60e-6) & (w["t"] < 61e-6)] = 2e-3
-    lines = waves.report("slow_powerup", w, VDD)
+    lines = waves.report("slow_powerup", w)
     assert figure(lines, "pre_peak_ma") == pytest.approx(2.0, rel=0.01)
     assert figure(lines, "bad") == 1
 
@@ -330,17 +330,17 @@ def test_slow_powerup_draw_is_averaged_over_a_microsecond():
     # 8 uA for 3 us is a draw; 20 uA for 10 ns is a gate switching
     w["imac"][(w["t"] > 40e-6) & (w["t"] < 43e-6)] = 8e-6
     w["imac"][(w["t"] > 80e-6) & (w["t"] < 80.01e-6)] = 20e-6
-    lines = waves.report("slow_powerup", w, VDD)
+    lines = waves.report("slow_powerup", w)
     assert figure(lines, "pre_draw_ua") == pytest.approx(8.0, rel=0.05)
     assert figure(lines, "bad") == 1
     w["imac"][(w["t"] > 40e-6) & (w["t"] < 43e-6)] = 0.2e-6
-    lines = waves.report("slow_powerup", w, VDD)
+    lines = waves.report("slow_powerup", w)
     assert figure(lines, "pre_draw_ua") < 0.5
     assert figure(lines, "bad") == 0
 
 
 def test_slow_powerup_needs_two_whole_periods_after_release():
-    lines = waves.report("slow_powerup", ramped(release=250e-6), VDD)
+    lines = waves.report("slow_powerup", ramped(release=250e-6))
     assert figure(lines, "periods_after") == 1
     assert figure(lines, "bad") == 1
 
@@ -349,7 +349,7 @@ def test_slow_powerup_without_release_fails():
     w = ramped()
     w["reset"] = w["vo"].copy()
     with pytest.raises(waves.WaveError):
-        waves.report("slow_powerup", w, VDD)
+        waves.report("slow_powerup", w)
 
 
 def test_logic_is_read_against_the_supply_as_it_ramps():
