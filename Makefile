@@ -5,7 +5,7 @@ BENCH ?= boost
 CORNER ?= tt
 SIM_DIR = build/signoff/boost.sim
 
-.PHONY: boost test sim rtl unit signoff guide layout core-png crossings clean
+.PHONY: boost test sim rtl unit signoff layout core-png crossings clean
 
 # the converter at typical: eta, I_P, each cycle's T_ON, and a plot of i_L and the phases
 boost:
@@ -62,11 +62,6 @@ build/gds/%.gds: layout/%.py
 # the picture of the drawn timer core in doc/
 core-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r doc/layout_png.py -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
-
-guide: benches/guide.inc
-
-benches/guide.inc: benches/make_guide.py
-	$(PYTHON) benches/make_guide.py
 
 clean:
 	rm -rf build

@@ -38,7 +38,9 @@ rhalf_top vo half 1meg
 rhalf_bottom half 0 1meg
 
 .save v(out) v(sig) v(ref) v(half)
-.tran 1n 9.5u
+* 5 ns largest step: CLS is a straight ramp at the trip, and 1 ns gave the same offset
+* within 0.002 mV at three times the run time.
+.tran 5n 9.5u
 
 .control
 run

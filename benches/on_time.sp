@@ -12,6 +12,9 @@ vsupply vo 0 {vdd}
 vinput vi_source 0 {vi}
 rinput vi_source vi 3
 cinput vi 0 100u
+* the operating point starts V_I at its value: where the operating point fails (ss, 0 C, low R
+* and C) ngspice's fallback would otherwise charge the 100 uF from 0 V through 3 ohm
+.ic v(vi)={vi}
 
 * phases as the sequencer gives them: act and run at the edge, az off 100 ns before
 * the low side, then the CLS reset opens; the delay line times its own done and limit

@@ -15,7 +15,8 @@ powerup: latches in each state at power-up, no conduction before the first edge,
 .ic v(xdut.xrst.tap_high)={vdd*2/3*por_full} v(xdut.xrst.tap_low)={vdd/3*por_full}
 .ic v(xdut.xrst.sense)={vdd*por_full} v(xdut.vo_low)={vdd*(1-por_full)}
 
-.tran 1n {t_edge+12u} 0 1u uic
+* the cycle after the edge ends about 3.4 us later at V_I 200 mV
+.tran 1n {t_edge+6u} 0 1u uic
 .control
 run
 wrdata waves.txt v(clk) v(lsmon) v(xdut.act) v(xdut.xps.hsg) i(vil) v(vo) i(vsto) v(vi) v(lx) v(xdut.done) i(vmac) v(xdut.hs_on) v(xdut.zout) v(xdut.xseq.bdone)

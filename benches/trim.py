@@ -18,6 +18,7 @@ SEARCH_VDD = 1.2
 CLOCK_HALF_PS = 5000
 CLOCK_PHASE_PS = 1730
 MAX_STEP = 1e-6
+MEASURE_AFTER_EDGE = 8e-6
 
 # The first time step is a tenth of the print step: from 1 ns the macro's uic start fails at ss,
 # and a 1 ns print step makes the run five times slower.
@@ -131,7 +132,9 @@ meas tran done_v find v(done) at={stop:g}
 
 
 def measure_deck(root, head, netlist, offchip, vdd, code):
-    stop = FIRST_EDGE + 2 * PERIOD
+    # the second cycle is measured (the first settles the auto-zero capacitors); it ends about
+    # 4 us after its edge at every corner, so the run stops 8 us after that edge
+    stop = FIRST_EDGE + PERIOD + MEASURE_AFTER_EDGE
     return f"""* I_P at code {code}
 {head}
 .include "{netlist}"

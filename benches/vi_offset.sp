@@ -41,8 +41,10 @@ vcode0 t0 0 0
 .save v(cls) v(reset) v(vi) v(fb)
 
 * T_ON = C_LS*V_REF/(g*(V_I + V_os)) at two V_I gives V_os with C_LS and g cancelled.
+* A 10 ns print step (and so a 10 ns largest step): CLS is a straight ramp at the crossing,
+* and 2 ns gave the same offset within 0.002 mV at three times the run time.
 .control
-tran 2n 7.5u
+tran 10n 7.5u
 meas tran t_release when v(reset)=0.6 fall=1
 meas tran t_ref when v(cls)=0.4 rise=1
 meas tran vi_mean avg v(vi) from=1.6u to=t_ref
@@ -50,7 +52,7 @@ let t_on_low = t_ref - t_release
 let vi_low = vi_mean
 alterparam vi=0.2
 reset
-tran 2n 7.5u
+tran 10n 4.5u
 meas tran t_release when v(reset)=0.6 fall=1
 meas tran t_ref when v(cls)=0.4 rise=1
 meas tran vi_mean avg v(vi) from=1.6u to=t_ref

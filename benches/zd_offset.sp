@@ -38,7 +38,9 @@ rhalf_top vo half 1meg
 rhalf_bottom half 0 1meg
 
 .save v(out) v(lx) v(vo) v(half)
-.tran 1n 3.8u
+* 5 ns largest step: LX is a straight ramp at the trip, and 1 ns gave the same offset
+* within 0.001 mV at twice the run time.
+.tran 5n 3.8u
 
 * The same sample runs twice: with the threshold step, and with th held low. The
 * second trip is the residual offset; the difference is the threshold the step sets.

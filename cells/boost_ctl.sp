@@ -21,6 +21,10 @@ xcmpls vref cls i_ls az_ls sel_ls vss lsoff vo vss ls_sample ls_sample cmp_az
 xcmpzd vo lx i_zd az_zd hs_on th_zd zout vo vss zd_sample zd_sample cmp_az
 
 * wire loads between blocks
+* CLK's route from the pin to the sequencer's input inverter, about 100 um: without it the pin
+* node held only two minimum gates behind the driver's 100 ohm, and runs stopped ('timestep too
+* small') a nanosecond into a CLK edge
+Cw_clk clk vss 20f
 Cw_cls cls vss 30f
 Cw_act act vss 40f
 Cw_lsoff lsoff vss 15f
