@@ -119,7 +119,12 @@ mismatch samples.
 
 ### Run time
 
-The run above took 35.9 minutes on 8 cores and 238 CPU-minutes (`time signoff run
+The whole of CI (`.ci/run` in a clean clone of commit 9179998, empty HOME, 2026-12-21) took 34.1
+minutes on 8 cores and 257 CPU-minutes, and ended SIGNOFF OPEN for boost (only the six rows of
+parts not built yet open) and SIGNOFF PASS for cls_array, cmp_az and vi_conv; its figures equal the
+table above.
+
+The run of the table took 35.9 minutes on 8 cores and 238 CPU-minutes (`time signoff run
 signoff/boost.toml`, nothing else running), against 66 minutes and 398 CPU-minutes for the
 development run before it. Its last 7 minutes were slow_powerup alone: signoff started it last, as
 its row came last; its row now comes first among the project's own rows. By bench, in CPU-minutes:
@@ -144,7 +149,9 @@ too small", and reltol=1e-3 lost the zero crossing (doc/failures.md).
 What remains: at 238 CPU-minutes a 2-core machine needs about two hours for this configuration
 alone, against CI's 120-minute stop; see signoff/pending. The time now goes to the switching
 events themselves: the uic start, the start and end of phi1 and the two LX edges of the high side
-take nearly 90% of a cycle's timepoints (zero_detect at 200 mV), at steps down to 0.05 ns.
+take nearly 90% of a cycle's timepoints (zero_detect at 200 mV), at steps down to 0.05 ns. With the present guide,
+trtol=2 and 3 (26 zero_detect runs over the three corners) and Newton iteration limits of 20 to 100
+(6 runs) gave exactly the timepoints of trtol=1 and the default limit, so neither sets those steps now.
 
 ## Use
 

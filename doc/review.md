@@ -33,7 +33,7 @@ design is summarised in the README.
 | F1 | the macro never idles at V_I = 0 | idle_vi0 (average draw from V_O at V_I = 0 over two periods, <= 2 uA at tt); net_10mv (periods at 10 mV with conduction and negative net charge); max_on_time (on_time bench: maximum on-time over T_ON at 30 mV and code 63) | idle_vi0 1.24 uA; net_10mv 0 bad, no conduction; on-time 13.5 us, ratio 1.24 | idle_vi0 1.05 uA, net_10mv 0 bad (one run each of `signoff sim`, before the last power-stage sizing); ratio 1.37 | idle_vi0 3.71 uA (not bound; leakage), net_10mv 0 bad (same kind of run); ratio 1.10 |
 | F2 | vi_conv offset of 7.3 mV sigma | vi_offset: 30 samples at tt, from T_ON at 50 and 200 mV; vi_loop_pm and vi_az_loop_pm at every corner; the trim bench's found codes | offset mean +0.18 mV, sigma 0.32 mV, 3 sigma band -0.79 to +1.15 mV; trim code 24 | trim code 10 | trim code 45; with the offset's 3 sigma share (0.6% of I_P at 200 mV, under one code) every code stays inside 4 to 59 |
 | F3 | the cycle check passed a cycle with no zero detection | every period of cycles, boost, efficiency and short_clk needs one HS pulse ending within 3 mA (rows boost_cycles, efficiency_cycles, cycles_50mv, short_clk); unit test test_a_stuck_high_side_is_a_bad_period on tests/cases/hs_stuck_waves.txt | 0 bad periods in every bench; the unit test reads 4 bad periods of 4 | 0 bad periods | 0 bad periods |
-| F4 | power-on clear works only for a supply step | slow_powerup: V_O ramps 0 to 1.2 V in 1 ms with CLK running | reset released at 0.808 V; 0.089 mA and 0.75 uA before it; 3 whole periods after it | see the pending list | see the pending list |
+| F4 | power-on clear works only for a supply step | slow_powerup: V_O ramps 0 to 1.2 V in 1 ms with CLK running | reset released at 0.808 V; 0.089 mA and 0.75 uA before it; 3 whole periods after it | run once, first edge at 301 us: released at 0.996 V, 0.091 mA and 0.81 uA before it, 3 whole periods after it | run once: released at 0.52 V; the first cycle after it (V_O near 0.64 V) ends at 15.5 mA, the next four within 1.8 mA: 1 bad run, on the pending list |
 | F5 | LX overshoots V_O in the dead time | lx_overshoot (boost bench, max(LX - V_O) <= 0.4 V); every converter bench prints max(LX - V_O) and min(LX) per period | 0.186 V | 0.220 V | 0.268 V |
 | F6 | I_P moves with V_I (information) | zero_detect prints I_P at each V_I (code 32); the model rows compare it once the model exists | 24.3, 25.4, 26.1, 26.5 mA at 50, 100, 200, 300 mV | 27.6, 29.2, 30.3, 30.9 mA | 21.0, 21.8, 22.3, 22.6 mA |
 | F7 | two documentation folders | docs/ merged into doc/ | | | |
