@@ -106,6 +106,6 @@ simulates cls_array from its layout; a schematic run of the converter has the wr
 | efficiency at ss_cold stopped with "timestep too small, trouble with node vi" at the second CLK edge | A trial timestep guide whose window followed V_I left the steps free to grow between windows in a way the 14 us guide did not; not analysed further | The 14 us guide restored; the trial is not used |
 | Runs stopped with "timestep too small" about 1 ns into a CLK edge (efficiency at ss_cold and cycles at tt at the second edge, the trim search at tt at the fourth), with guides that ended each cycle's dense window earlier than the 14 us guide | The CLK pin node held only two minimum gates behind the bench's 100 ohm; the state a 14 us window left happened to pass, others did not (two runs differed by 0.2 mV at most on any node 10 ns before the edge, and one of them stopped) | The CLK route's wire load, 20 fF, in boost_ctl: with 10 fF on the pin the efficiency and cycles runs ran through, and so did a zero_detect run (trtol=7) that had stopped 0.6 ns into its first edge; the trim search, stopped with a trial 7.5 us guide, was not rerun with that guide, and ran through in CI with the present one |
 | ngspice's default trtol=7 (against 1) cut a zero_detect run's CPU by 21% with the same figures, but runs stopped with "timestep too small, trouble with node vi" at the comparators' trips and at CLK edges: 14 of 29 trial runs (zero_detect at 50 and 300 mV over tt, ss_cold and ff_hot, with several guides and options) | Not found: the node named is the last to fail as the step shrinks to 1e-18 s, where the 100 uF input capacitor's conductance swamps the matrix; a larger abstol or rshunt did not stop it, and the CLK wire load mended only the CLK-edge cases | trtol stays 1 |
-| reltol=1e-3 (against 1e-4) cut a zero_detect run's CPU by 44%, but the high side never turned off at tt and 50 mV | The ZD comparator's few-mV decision is lost in a 0.1% tolerance | reltol stays 1e-4 |
-| With trtol=7 and no timestep guide, or a guide with 100 ns spacing at ss_cold, zero_detect ran to its end but the high side never turned off | Steps of tens of ns through the zero crossing | The guide's breakpoints stay through phi1 and the high side |
+| reltol=1e-3 (against 1e-4) cut a zero_detect run's CPU by 44%, but the high side never turned off at tt and 50 mV | Not analysed; the looser tolerance was the only change | reltol stays 1e-4 |
+| With trtol=7 and no timestep guide, or a guide with 100 ns spacing at ss_cold, zero_detect ran to its end but the high side never turned off | Not analysed: the runs differ from the passing ones only in the larger steps the missing or sparser guide allows | The guide's breakpoints stay through phi1 and the high side |
 | The restart bench read a negative T_ON when the second edge fell in the low side | It paired the first LS start after the edge with the first LS end after it, which was the end of the cut pulse | Each pulse is counted from its start after the edge to its own end |
