@@ -5,7 +5,7 @@ BENCH ?= boost
 CORNER ?= tt
 SIM_DIR = build/signoff/boost.sim
 
-.PHONY: boost test sim rtl unit signoff layout core-png crossings clean
+.PHONY: boost test sim rtl model curves flow-png unit signoff layout core-png crossings clean
 
 # the converter at typical: eta, I_P, each cycle's T_ON, and a plot of i_L and the phases
 boost:
@@ -48,6 +48,24 @@ rtl: build/rtl/trim_ctl.vvp
 build/rtl/trim_ctl.vvp: rtl/trim_ctl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the cycle model in Verilator, for use outside the benches (the model bench builds its own copy)
+model: build/model/run_model
+
+build/model/run_model: model/boost_cycle.sv model/run_model.sv
+	verilator --binary --top-module run_model -Mdir build/model/obj -o ../run_model $^
+
+# the model's sweep at the three corners, and the datasheet's curves with the transistor points of
+# the last whole signoff run (make signoff first)
+curves: layout
+	signoff sim signoff/boost.toml model --corner tt,ss_cold,ff_hot --out build/curves
+	$(PYTHON) doc/curves.py build/curves build/signoff/boost/spec/values.csv doc
+
+# the routed trim logic's picture in doc/, from a run of the flow bench of its own
+flow-png:
+	python3 benches/flow.py
+	klayout -zz -r flow/layout_png.py -rd gds=build/flow/run/results/ihp-sg13g2/trim_ctl/base/6_final.gds \
+	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd png=doc/trim_ctl_layout.png
 
 # drawn cells: one KLayout script each, GDS into build/gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Trim search with trim_ctl in d_cosim on the transistor macro, then I_P at the found code."""
 
-import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
+
+import spice_run
+from spice_run import header
 
 TARGET = 125
 VI = 0.2
@@ -72,17 +73,10 @@ def fail(message):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"not set: {' '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
-def header(text, temp, vdd):
-    """The corner's models and options, at the temperature and supply given."""
-    lines = [line for line in text.splitlines() if not re.match(r"(?i)\s*(\.temp\b|\.param\s+vdd\s*=)", line)]
-    return "\n".join(lines + [f".temp {temp:g}", f".param vdd={vdd:g}"])
+    try:
+        return spice_run.environment()
+    except spice_run.RunError as err:
+        fail(str(err))
 
 
 def network(offchip, logic_drives_trim):
@@ -156,36 +150,18 @@ meas tran vi_mean avg v(vi) from={FIRST_EDGE + PERIOD:g} to={stop:g}
 """
 
 
-SPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|cannot open|"
-                          r"mismatched|failed to load|no such vector|icarus shim failed", re.I)
-
-
-def harmless_reversal(line):
-    """The Icarus shim reports a time reversal when SPICE cuts a step after the logic ran ahead. The logic
-    cannot step back, so an output lands up to a few tens of ps late; we accept up to 1 ns, a tenth of a count."""
-    found = re.search(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim", line)
-    return bool(found) and float(found[1]) - float(found[2]) < 1e-9
-
-
 def simulate(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    started = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    seconds = time.monotonic() - started
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if SPICE_ERRORS.search(line) and not harmless_reversal(line)]
-    if done.returncode != 0 or errors:
-        fail(f"{name} run failed ({errors[0] if errors else f'exit {done.returncode}'}): see {folder / name}.log")
-    return log, seconds
+    try:
+        return spice_run.simulate(folder, name, deck)
+    except spice_run.RunError as err:
+        fail(str(err))
 
 
 def value(log, name, run):
-    match = re.search(rf"(?im)^{name}\s*=\s*([-+0-9.eE]+)", log)
-    if not match:
-        fail(f"{run}: no value for {name}")
-    return float(match[1])
+    try:
+        return spice_run.value(log, name, run)
+    except spice_run.RunError as err:
+        fail(str(err))
 
 
 def main():

@@ -36,9 +36,10 @@ module trim_ctl (
     logic [1:0] ls_sync;
     logic       req_edge;
 
+    // req_sync resets high: a reset released while req is high must not read as a request edge
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            req_sync <= 3'b000;
+            req_sync <= 3'b111;
             ls_sync  <= 2'b00;
         end else begin
             req_sync <= {req_sync[1:0], req};

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import spice_run  # noqa: E402
 import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,14 +23,14 @@ def test_missing_value_fails():
 
 
 def test_reversal_accepted_only_below_a_nanosecond():
-    assert trim.harmless_reversal("Error: time reversal (2.00004e-06->2.0e-06) in Icarus Shim")
-    assert not trim.harmless_reversal("Error: time reversal (2.1e-06->2.0e-06) in Icarus Shim")
-    assert not trim.harmless_reversal("Error: timestep too small")
+    assert spice_run.harmless_reversal("Error: time reversal (2.00004e-06->2.0e-06) in Icarus Shim")
+    assert not spice_run.harmless_reversal("Error: time reversal (2.1e-06->2.0e-06) in Icarus Shim")
+    assert not spice_run.harmless_reversal("Error: timestep too small")
 
 
 def test_header_replaces_temperature_and_supply():
     text = ".lib x mos_ss\n.temp 0\n.param vdd=1.08\n.option seed=1\n"
-    out = trim.header(text, 27, 1.2)
+    out = spice_run.header(text, 27, 1.2)
     assert ".temp 0" not in out and ".param vdd=1.08" not in out
     assert out.endswith(".temp 27\n.param vdd=1.2")
     assert ".lib x mos_ss" in out

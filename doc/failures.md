@@ -109,3 +109,19 @@ simulates cls_array from its layout; a schematic run of the converter has the wr
 | reltol=1e-3 (against 1e-4) cut a zero_detect run's CPU by 44%, but the high side never turned off at tt and 50 mV | Not analysed; the looser tolerance was the only change | reltol stays 1e-4 |
 | With trtol=7 and no timestep guide, or a guide with 100 ns spacing at ss_cold, zero_detect ran to its end but the high side never turned off | Not analysed: the runs differ from the passing ones only in the larger steps the missing or sparser guide allows | The guide's breakpoints stay through phi1 and the high side |
 | The restart bench read a negative T_ON when the second edge fell in the low side | It paired the first LS start after the edge with the first LS end after it, which was the end of the cut pulse | Each pulse is counted from its start after the edge to its own end |
+
+## Trim logic
+
+| failure | cause | fix |
+|---|---|---|
+| A reset released while req was high started the trim search on a request edge that never happened: the first decision closed an empty count, bit 5 was always kept and done rose one real edge early (logic bench case reset_high_phase: code 32 found where the plant needed 1, last count 175 against 125) | req_sync reset to 000, so a high req read as a rising edge two clocks after release; the trim bench never met it because it releases reset before its first request edge | req_sync resets to 111; the logic bench then gives 0 fails in 190 checks |
+| The logic bench could not give a fixed expected code for a plant near the array's top | Adjacent codes near 62 differ by about 0.9 count, so the found code depends on where ls_mon falls against the count clock | The bench raises ls_mon 1 ns after a count clock edge and stops if that phase moves any code across the target |
+| The flow took 5 minutes on 2 cores for 250 cells (pin access 65 s, detailed route 139 s) | The platform's routing tracks miss the cells' 0.48 and 0.42 um grid | Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and 30% of each layer kept free: 3 minutes |
+
+## Cycle model
+
+| failure | cause | fix |
+|---|---|---|
+| The controller deck's CLS never reached V_REF, so no comparator delay was measured | Its operating point failed (vi_conv's nodes singular with the enable low) and the .ic of the 100 uF input capacitor was lost, so V_I started at 37 mV and rose with 300 us of time constant | V_I comes through the generator's 3 ohm without the input capacitor, as only gates load it there |
+| The model's I_P was 2.1% under the transistors' at tt | The timer was taken from the vi_offset bench, whose C_LS node lacks the LS comparator's plate and the wire load (about 0.17 pF) | The model adds c_load, found from the charge time of the controller deck, where both are on the node: then 0.07% under |
+| The model bench stopped at ss_cold with the vi_offset bench's measure out of its run | That bench's runs stop for tt, and T_ON at 50 mV is 30% longer at ss_cold | The model bench runs the same deck 1.6 times longer |
