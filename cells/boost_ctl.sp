@@ -41,4 +41,29 @@ Cw_bias_check i_check vss 20f
 Cw_limit limit vss 10f
 Cw_vi_low vi_low vss 10f
 Cw_vo_low vo_low vss 10f
+
+* phase lines from the sequencer across the core
+Cw_check check vss 15f
+Cw_damp damp vss 20f
+Cw_cls_rst cls_rst vss 25f
+Cw_az_ls az_ls vss 40f
+Cw_sel_ls sel_ls vss 20f
+Cw_az_zd az_zd vss 20f
+Cw_th_zd th_zd vss 20f
+
+* pins to their blocks
+Cw_vi vi vss 30f
+Cw_vref vref vss 20f
+Cw_lsmon lsmon vss 15f
+Cw_trim5 trim5 vss 15f
+Cw_trim4 trim4 vss 15f
+Cw_trim3 trim3 vss 15f
+Cw_trim2 trim2 vss 15f
+Cw_trim1 trim1 vss 15f
+Cw_trim0 trim0 vss 15f
+
+* vi_conv's feedback join between its fb and sense pins, beside the cell
+Cw_vi_fb vi_fb vss 5f
+* The sample joins (ls_sample, zd_sample) jump between two neighbouring pins at each comparator's
+* edge: both tracks are in the cell's extraction and the jump adds well under 1 fF, so they get none.
 .ends boost_ctl

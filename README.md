@@ -19,6 +19,12 @@ ramp runs of the reset cell alone, schematic). The timer core (cls_array, vi_con
 from the kit's device cells, and every row simulates those three cells from their extracted
 layouts.
 
+A real-number SystemVerilog model of one cycle (model/boost_cycle.sv, run in Verilator) takes its
+parameters from block simulations at each corner and is held against one transistor cycle; it
+gives the efficiency sweep from 20 to 300 mV. trim_ctl has a self-checking bench around the model,
+a reset test in Icarus, and goes through the kit's stock OpenROAD flow. doc/datasheet.md is the
+macro's datasheet, with the tester procedure for the trim.
+
 ```
  V_G --3R--+-- VI -----------------------------+------------------------+ damping switch (idle)
            |100uF   L 10uH + 0.1R              |                        |
@@ -162,14 +168,19 @@ make test     # unit tests, the layouts, then every configuration through signof
 
 `make sim BENCH=cycles CORNER=ss_cold` runs one bench at one corner while designing. `make layout`
 draws the timer core's cells into build/gds, `make core-png` redraws doc/core_layout.png, and
-`make crossings` runs each block's shortest bench at the crossed corners (outside CI).
+`make crossings` runs each block's shortest bench at the crossed corners (outside CI). `make
+curves` runs the model bench at the three corners and redraws the datasheet's curves with the
+transistor points of the last whole signoff run in build/ (`make signoff` first); `make model`
+builds the cycle model alone, and `make flow-png` runs the trim logic's flow and redraws
+doc/trim_ctl_layout.png.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command: only its last line
 SIGNOFF PASS means signed off; SIGNOFF OPEN means every miss is on the pending list), ngspice 45
-with its XSPICE d_cosim library, Icarus Verilog, KLayout with Python, Magic and Netgen (signoff's
-LVS and extraction), Python 3 with numpy, matplotlib and pytest, and the ihp-sg13g2 kit under
-PDK_ROOT. `.ci/run` installs the Python packages and any missing Debian package; the kit comes
-with the machine.
+with its XSPICE d_cosim library, Icarus Verilog, Verilator 5 (the cycle model and the logic
+bench), KLayout with Python, Magic and Netgen (signoff's LVS and extraction), Yosys and OpenROAD
+with OpenROAD-flow-scripts under FLOW_HOME (the trim logic's flow), Python 3 with numpy, matplotlib
+and pytest, and the ihp-sg13g2 kit under PDK_ROOT. `.ci/run` installs the Python packages and any
+missing Debian package; the kit and OpenROAD-flow-scripts come with the machine.
 
 ## Files
 
@@ -178,7 +189,9 @@ with the machine.
 | cells | one leaf block a file (power_stage, sequencer, dly, bias, vi_conv, vi_check, vo_reset, cls_array, cmp_az) and the macro top boost_ctl |
 | layout | one KLayout script a drawn cell (cls_array, vi_conv, cmp_az), placing the kit's device cells |
 | rtl | trim_ctl, the trim logic |
-| benches | ngspice decks, the shared off-chip network, the timestep guide, the trim command bench and the wave measurement |
+| model | the cycle model and the program that runs it at one corner |
+| flow | the trim logic's configuration and constraints for the kit's stock OpenROAD flow |
+| benches | ngspice decks, the shared off-chip network, the timestep guide, the command benches (trim, model, logic, flow), the logic's SystemVerilog benches and the wave measurement |
 | signoff | the converter's configuration, the locked limits, one analog configuration a drawn cell, the crossed corners, and the list of open items (signoff/pending) |
-| doc | the design review, the review status, design failures, plots |
+| doc | the datasheet, the design review, the review status, design failures, plots and their generators |
 | tests | unit tests of the measurement code; tests/cases holds their inputs, tests/faults the planted faults |
