@@ -25,7 +25,7 @@ def main(source, target):
         bottom.plot(t, w[name][window] / 1.2 + 1.3 * k, label=label)
     bottom.set_yticks([0.5 + 1.3 * k for k in range(4)], ["act", "done", "LSMON", "HS gate"])
     bottom.set_xlabel("time after the CLK edge (us)")
-    fig.suptitle("boost_ctl at tt, V_I 200 mV, code 32 (schematic, boost bench)", fontsize=9)
+    fig.suptitle("boost_ctl at tt, V_I 200 mV, code 32 (boost bench, timer core extracted)", fontsize=9)
     fig.tight_layout()
     fig.savefig(target)
 

@@ -42,29 +42,29 @@ macro's datasheet, with the tester procedure for the trim.
 
 ## Results
 
-Figures from the run of signoff run signoff/boost.toml on 2026-12-21 at commit 'Converter benches cheaper: ...' (df1a06a); every figure is from the schematic unless the last column says otherwise.
+Figures from the CI run of commit 2048602 on 2026-12-21 (.ci/run in a clean clone, signoff run on every configuration); every figure is from the schematic unless the last column says otherwise.
 
 | row | limit | unit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|---|
 | ip_trimmed | 22.5 to 27.5 | mA | 24.38 | 24.53 | 24.67 | schematic |
-| eta_100mv_typ | >= 65 | % | 80.76 | not run | not run | schematic |
-| eta_100mv | >= 55 | % | 80.76 | 82.27 | 62.84 | schematic |
-| zd_error | -3 to 3 | mA | 0.445 | -0.7699 | 1.146 | schematic |
+| eta_100mv_typ | >= 65 | % | 80.75 | not run | not run | schematic |
+| eta_100mv | >= 55 | % | 80.75 | 82.27 | 62.83 | schematic |
+| zd_error | -3 to 3 | mA | 0.4509 | -0.7618 | 1.149 | schematic |
 | ls_offset | -2 to 2 | mV | 0.247 to 0.559 (3sigma, 30 samples) | not run | not run | schematic |
-| idle_current | <= 0.5 | uA | 0.1849 | not run | not run | schematic |
+| idle_current | <= 0.5 | uA | 0.185 | not run | not run | schematic |
 | cycles_50mv | <= 0 | periods | 0 | 0 | 0 | schematic |
-| model_ip | -5 to 5 | % | not run | not run | not run | no figure |
-| boost_tt | >= 65 | % | 86.6 | not run | not run | schematic |
-| boost | >= 55 | % | 86.6 | 87.17 | 72.41 | schematic |
+| model_ip | -5 to 5 | % | -0.064 | -0.086 | -0.062 | schematic |
+| boost_tt | >= 65 | % | 86.59 | not run | not run | schematic |
+| boost | >= 55 | % | 86.59 | 87.17 | 72.4 | schematic |
 | vi_loop_pm | >= 60 | deg | 68.15 | 71.22 | 65.73 | schematic |
 | cmp_loop_pm | >= 45 | deg | 86.2 | 58.54 | 92.6 | configured |
 | bias_startup | <= 300 | ns | 80.75 | 94.2 | 56.91 | schematic |
-| logic_bench | <= 0 | checks | not run | not run | not run | no figure |
-| logic_reset | <= 0 | outputs | not run | not run | not run | no figure |
-| flow_setup | >= 0 | ns | not run | not run | not run | no figure |
-| flow_hold | >= 0 | ns | not run | not run | not run | no figure |
-| flow_violations | <= 0 | violations | not run | not run | not run | no figure |
-| eta_300mv_model | >= 85 (stretch) | % | not run | not run | not run | no figure |
+| logic_bench | <= 0 | checks | 0 | not run | not run | configured |
+| logic_reset | <= 0 | outputs | 0 | not run | not run | configured |
+| flow_setup | >= 0 | ns | 1.637 | not run | not run | configured |
+| flow_hold | >= 0 | ns | 0.0955 | not run | not run | configured |
+| flow_violations | <= 0 | violations | 0 | not run | not run | configured |
+| eta_300mv_model | >= 85 (stretch) | % | 89.07 | 89.01 | 77.78 | schematic |
 | cycles_30mv | <= 0 (stretch) | periods | 0 | 0 | 0 | schematic |
 | ip_untrimmed | 22.5 to 27.5 (stretch) | mA | 26.14 | 30.34 | 22.3 | schematic |
 | slow_powerup | <= 0 | runs | 0 | not run | not run | schematic |
@@ -73,11 +73,11 @@ Figures from the run of signoff run signoff/boost.toml on 2026-12-21 at commit '
 | short_clk | <= 0 | periods | 0 | not run | not run | schematic |
 | boost_cycles | <= 0 | periods | 0 | 0 | 0 | schematic |
 | efficiency_cycles | <= 0 | periods | 0 | 0 | 0 | schematic |
-| lx_overshoot | <= 0.4 | V | 0.1857 | 0.22 | 0.2676 | schematic |
+| lx_overshoot | <= 0.4 | V | 0.1893 | 0.226 | 0.2679 | schematic |
 | cls_steps | <= 0 | steps | 0 (worst of 30 samples) | not run | not run | configured |
 | second_edge | <= 0 | cases | 0 | not run | not run | schematic |
-| code_ends | -3 to 3 | mA | 0.308 | not run | not run | schematic |
-| idle_vi0 | <= 2 | uA | 1.24 | not run | not run | schematic |
+| code_ends | -3 to 3 | mA | 0.3157 | not run | not run | schematic |
+| idle_vi0 | <= 2 | uA | 1.241 | not run | not run | schematic |
 | net_10mv | <= 0 | periods | 0 | not run | not run | schematic |
 | vi_offset | -2 to 2 | mV | -0.789 to 1.15 (3sigma, 30 samples) | not run | not run | schematic |
 | zd_offset | -2 to 2 | mV | 0.928 to 1.48 (3sigma, 30 samples) | not run | not run | schematic |
@@ -85,20 +85,23 @@ Figures from the run of signoff run signoff/boost.toml on 2026-12-21 at commit '
 | phi1_time | 1 to 3 | us | 1.665 | 2.062 | 1.271 | schematic |
 | max_on_time | >= 1 | ratio | 1.237 | 1.366 | 1.104 | schematic |
 
-In every run cls_array, vi_conv and cmp_az are simulated from their extracted layouts and the
-other cells from their schematics; signoff labels such a mixed run "schematic", and a run of drawn
-cells alone "configured". The run ended SIGNOFF OPEN: every row with a bench is met, and the rows of
-parts not built yet (the model, the logic bench and reset test, the OpenROAD flow) stand in
-signoff/pending. The untrimmed I_P is a stretch row reported at every corner and is missed at
-ss_cold and ff_hot; trimming brings it to 24.4 to 24.7 mA (found codes 24 at tt, 10 at ss_cold, 45
-at ff_hot). Every converter run used the timestep guide described under Run time; the figures
-equal those of the previous development run, which used the older 14 us guide, to within 0.01 mA, 0.01 points of
-efficiency and 0.002 mV. Each drawn cell's own configuration
-ended SIGNOFF PASS in its run of 2026-12-21, with zero DRC errors, an LVS match and its row met: cls_array (34,732 um2,
-steps 68.8 to 77.8 fF against a limit near 81 fF, and its planted layout fault caught by LVS),
-vi_conv (30,688 um2, offset 3 sigma band -0.78 to +1.16 mV) and cmp_az (18,019 um2, LS delay 22.0,
-27.7 and 18.3 ns at tt, ss_cold and ff_hot). The plot below is i_L and the phases of the first
-cycle of the boost bench at tt from an earlier run; doc/core_layout.png shows the drawn core.
+In every converter run and in the model bench, cls_array, vi_conv and cmp_az are simulated from
+their extracted layouts and the other cells from their schematics; signoff labels such a mixed run
+"schematic", and a run of drawn cells or of the logic alone "configured". model_ip holds the cycle
+model's I_P against one transistor cycle of the same run, and eta_300mv_model is the model's own
+figure. The logic and flow rows have no analog corner: the logic bench made 190 checks over eight
+plants and the reset test 6, and the flow timed the routed trim logic (227 cells, 9,435 um2 of
+core) at its slow and fast libraries with a 5% derate (setup 1.637 and 1.857 ns, hold 0.310 and
+0.096 ns) with no routing violation. The run ended SIGNOFF PASS on every configuration. The
+stretch rows missed are ip_untrimmed at ss_cold and ff_hot (trimming brings I_P to 24.4 to 24.7 mA
+with codes 24, 10 and 45) and eta_300mv_model at ff_hot, where the controller's draw (2.3 uA in
+idle, about 100 uA through each phase) costs most. The three planted faults in boost.toml were
+caught: max_on_time_stack by max_on_time, ls_width_lost_zero (the low-side switch a tenth of its
+width) by eta_100mv, and trim_keep_over_target by logic_bench. Each drawn cell's own configuration
+ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match and its row met, and the
+cls_array layout fault caught by LVS. The datasheet (doc/datasheet.md) gives the model's sweep, its
+parameters and the tester procedure; the plot below is the first cycle of the boost bench at tt in
+this run, and doc/core_layout.png shows the drawn core.
 
 ![i_L and phases at tt](doc/boost_tt.png)
 
@@ -125,15 +128,23 @@ mismatch samples.
 
 ### Run time
 
-The whole of CI (`.ci/run` in a clean clone of commit 9179998, empty HOME, 2026-12-21) took 34.1
-minutes on 8 cores and 257 CPU-minutes, and ended SIGNOFF OPEN for boost (only the six rows of
-parts not built yet open) and SIGNOFF PASS for cls_array, cmp_az and vi_conv; its figures equal the
-table above.
+The CI run of the table (`.ci/run` in a clean clone of commit 2048602, empty HOME, 2026-12-21)
+took 75.1 minutes on 8 cores and 485 CPU-minutes (user plus system), and ended SIGNOFF PASS on
+all four configurations. The run of commit 3ba2d66 just before it, with the same benches and rows
+and without the wire loads added in 2048602, took 54.8 minutes and 344 CPU-minutes, and the run of
+9179998, before the model, logic and flow benches, 34.1 minutes and 257 CPU-minutes. The machine
+accounts for part of the spread: the zero_detect run at tt and 200 mV (3,620 timepoints in both)
+took 3.2 minutes alone after the CI run and about 7.5 minutes inside it, among seven other runs.
+In 2048602's run the boost configuration's rows took 55.7 minutes, its three faults 12.3 minutes
+(the eta_100mv fault reruns the efficiency bench at three corners), and the three drawn cells'
+configurations the rest. In that run the model bench took 8 to 10 minutes of one core at each
+corner (3 to 4 of them the transistor cycle), the flow 4.2 minutes on two cores, and the logic
+bench and reset test about 20 seconds with their builds. CI stays over its 30-minute aim, and
+over the 120-minute stop on a 2-core machine; see signoff/pending.
 
-The run of the table took 35.9 minutes on 8 cores and 238 CPU-minutes (`time signoff run
-signoff/boost.toml`, nothing else running), against 66 minutes and 398 CPU-minutes for the
-development run before it. Its last 7 minutes were slow_powerup alone: signoff started it last, as
-its row came last; its row now comes first among the project's own rows. By bench, in CPU-minutes:
+Before the model and logic benches, the development run at df1a06a took 35.9 minutes on 8 cores
+and 238 CPU-minutes (`time signoff run signoff/boost.toml`, nothing else running), against 66
+minutes and 398 CPU-minutes for the development run before it. By bench, in CPU-minutes:
 cycles 46, trim 45, powerup 32, zero_detect 29, boost 18, efficiency 14, second_edge 10,
 vi_offset 8, slow_powerup 7, short_clk 5, zd_offset 5, cls_steps 4, the rest under 4 each.
 
@@ -152,8 +163,7 @@ What made the converter runs cheaper, with every row and corner kept:
 Looser tolerances were tried and not used: trtol=7 stopped half of 29 trial runs with "timestep
 too small", and reltol=1e-3 lost the zero crossing (doc/failures.md).
 
-What remains: at 238 CPU-minutes a 2-core machine needs about two hours for this configuration
-alone, against CI's 120-minute stop; see signoff/pending. The time now goes to the switching
+What remains: the time of a converter run now goes to the switching
 events themselves: the uic start, the start and end of phi1 and the two LX edges of the high side
 take nearly 90% of a cycle's timepoints (zero_detect at 200 mV), at steps down to 0.05 ns. With the present guide,
 trtol=2 and 3 (26 zero_detect runs over the three corners) and Newton iteration limits of 20 to 100

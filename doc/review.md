@@ -4,8 +4,10 @@ Each finding of the design reviews, the bench or case that shows it, and what th
 Unless a row names another run, every figure comes from the development run of
 `signoff run signoff/boost.toml` on 2026-12-21 (started at commit 'Timer bench: phi1 and the
 maximum on-time against T_ON at 30 mV and code 63'), with cls_array, vi_conv and cmp_az simulated
-from their extracted layouts and the other cells from their schematics. The CI run of the same
-design is summarised in the README.
+from their extracted layouts and the other cells from their schematics. The CI run of commit
+2048602 (2026-12-21), which added wire loads on the sequencer's phase lines and the macro's pins,
+gave every transistor figure of this table within 0.01 mA, 0.01 points of efficiency, 6 mV of LX
+overshoot and 0.002 mV of offset; the README's results come from that run.
 
 ## Review of the plan
 
@@ -35,7 +37,7 @@ design is summarised in the README.
 | F3 | the cycle check passed a cycle with no zero detection | every period of cycles, boost, efficiency and short_clk needs one HS pulse ending within 3 mA (rows boost_cycles, efficiency_cycles, cycles_50mv, short_clk); unit test test_a_stuck_high_side_is_a_bad_period on tests/cases/hs_stuck_waves.txt | 0 bad periods in every bench; the unit test reads 4 bad periods of 4 | 0 bad periods | 0 bad periods |
 | F4 | power-on clear works only for a supply step | slow_powerup: V_O ramps 0 to 1.2 V in 1 ms with CLK running | reset released at 0.808 V; 0.089 mA and 0.75 uA before it; 3 whole periods after it | run once, first edge at 301 us: released at 0.996 V, 0.091 mA and 0.81 uA before it, 3 whole periods after it | run once: released at 0.52 V; the first cycle after it (V_O near 0.64 V) ends at 15.5 mA, the next four within 1.8 mA: 1 bad run, on the pending list |
 | F5 | LX overshoots V_O in the dead time | lx_overshoot (boost bench, max(LX - V_O) <= 0.4 V); every converter bench prints max(LX - V_O) and min(LX) per period | 0.186 V | 0.220 V | 0.268 V |
-| F6 | I_P moves with V_I (information) | zero_detect prints I_P at each V_I (code 32); the model rows compare it once the model exists | 24.3, 25.4, 26.1, 26.5 mA at 50, 100, 200, 300 mV | 27.6, 29.2, 30.3, 30.9 mA | 21.0, 21.8, 22.3, 22.6 mA |
+| F6 | I_P moves with V_I (information) | zero_detect prints I_P at each V_I (code 32); model_ip holds the cycle model's I_P at 200 mV against one transistor cycle (CI run of 2048602); the datasheet's trimmed I_P curve comes from the model | 24.3, 25.4, 26.1, 26.5 mA at 50, 100, 200, 300 mV; model 26.12 mA at 200 mV (-0.06%); trimmed, the model gives 22.9 mA at 50 mV and 25.0 mA at 300 mV | 27.6, 29.2, 30.3, 30.9 mA; model -0.09% | 21.0, 21.8, 22.3, 22.6 mA; model -0.06% |
 | F7 | two documentation folders | docs/ merged into doc/ | | | |
 
 Not run: second_edge, powerup_clear and upset_restart at ss_cold and ff_hot (logic cases, bound at
