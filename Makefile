@@ -63,7 +63,7 @@ curves: layout
 
 # the routed trim logic's picture in doc/, from a run of the flow bench of its own
 flow-png:
-	python3 benches/flow.py
+	$(PYTHON) benches/flow.py
 	klayout -zz -r flow/layout_png.py -rd gds=build/flow/run/results/ihp-sg13g2/trim_ctl/base/6_final.gds \
 	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd png=doc/trim_ctl_layout.png
 

@@ -110,7 +110,6 @@ package boost_model;
         real e_controller;  // drawn from V_O over the whole period
         real eta;
         real v_generator;   // the generator's open-circuit voltage that holds this V_I
-        int  count;         // T_ON in count clock periods, as the trim logic counts it
     endclass
 
     class boost_cycle;
@@ -130,6 +129,11 @@ package boost_model;
 
         function real t_on(real vi, int code);
             return c_ls(code) * p.vref / (p.g * (vi + p.vi_offset)) + p.ls_delay;
+        endfunction
+
+        // T_ON in count clock periods, as the trim logic counts it
+        function int count(real vi, int code);
+            return $rtoi(t_on(vi, code) * p.count_clock);
         endfunction
 
         function cycle_result run(real vi, int code);
@@ -171,7 +175,6 @@ package boost_model;
             r.eta = (r.e_out - r.e_controller) / r.e_in;
 
             r.v_generator = vi + p.r_generator * (r.e_in / vi) / p.period;
-            r.count = $rtoi(r.t_on * p.count_clock);
             return r;
         endfunction
 
@@ -180,7 +183,7 @@ package boost_model;
             int code = 0;
             for (int bit_index = 5; bit_index >= 0; bit_index--) begin
                 code[bit_index] = 1'b1;
-                if ($rtoi(t_on(vi, code) * p.count_clock) > target) code[bit_index] = 1'b0;
+                if (count(vi, code) > target) code[bit_index] = 1'b0;
             end
             return code;
         endfunction
