@@ -66,39 +66,24 @@ ac lin 1 100k 100k
 """ + "\n".join(f"let c{k} = 1/(2*pi*1e5*mag(v(cls{k})))\necho \"c_code{k} = $&c{k}\"" for k in range(7)) + """
 .endc"""
 
-# power stage: R_LS and R_HS at 10 mA from operating points, then one low-side and one high-side pulse
-# for the gate charge and the drivers' delays. LX follows a source through 1 ohm in the pulse run, at
-# the level the inductor would hold it: V_I in idle, 0 V in the low side, V_O in the high side.
+# power stage: one low-side and one high-side pulse for the gate charge and the drivers' delays (R_LS and
+# R_HS come from the switches bench). LX follows a source through 1 ohm, at the level the inductor would
+# hold it: V_I in idle, 0 V in the low side, V_O in the high side.
 SWITCH_BODY = """
-.param ls_dc=1 hs_dc=0 i_test=10m r_lx=1g
 vsupply vo 0 {vdd}
 vinput vi 0 0.2
-vls_src ls_in 0 pwl(0 {vdd*ls_dc} 100n {vdd*ls_dc} 102n {vdd} 1.1u {vdd} 1.102u 0)
+vls_src ls_in 0 pwl(0 0 100n 0 102n {vdd} 1.1u {vdd} 1.102u 0)
 rls ls_in ls_cmd 100
-vhs_src hs_in 0 pwl(0 {vdd*hs_dc} 1.11u {vdd*hs_dc} 1.112u {vdd} 1.4u {vdd} 1.402u 0)
+vhs_src hs_in 0 pwl(0 0 1.11u 0 1.112u {vdd} 1.4u {vdd} 1.402u 0)
 rhs hs_in hs_cmd 100
-vdamp_src damp_in 0 pwl(0 {vdd*(1-ls_dc-hs_dc)} 90n {vdd*(1-ls_dc-hs_dc)} 92n 0 1.5u 0 1.502u {vdd})
+vdamp_src damp_in 0 pwl(0 {vdd} 90n {vdd} 92n 0 1.5u 0 1.502u {vdd})
 rdamp damp_in damp 100
 vlx_src lx_in 0 pwl(0 0.2 100n 0.2 102n 0 1.1u 0 1.102u {vdd} 1.45u {vdd} 1.452u 0.2)
-rlx lx_in lx {r_lx}
-itest 0 lx dc {i_test}
+rlx lx_in lx 1
 xdut ls_cmd hs_cmd damp lx vi lsmon hs_on vo 0 power_stage
 clsmon lsmon 0 20f
 chs_on hs_on 0 15f
 .control
-op
-let r_ls = v(lx)/0.01
-echo "r_ls = $&r_ls"
-alterparam ls_dc=0
-alterparam hs_dc=1
-reset
-op
-let r_hs = (v(lx)-v(vo))/0.01
-echo "r_hs = $&r_hs"
-alterparam hs_dc=0
-alterparam i_test=0
-alterparam r_lx=1
-reset
 tran 0.1n 2u 0 1n
 meas tran q_all integ i(vsupply) from=0 to=1.9u
 meas tran i_rest avg i(vsupply) from=1.7u to=1.9u
@@ -243,9 +228,11 @@ def parameters(folder, head, netlist, vdd):
     found["vi_offset"] = spice_run.value(log, "offset_mv", "timer") * 1e-3
     found["g"] = c_untrimmed * VREF / (t_200 * (VI + found["vi_offset"]))
 
+    log, _ = spice_run.simulate(folder, "resistance", deck("switch resistance", head, netlist,
+                                                          bench_body(ROOT / "benches/switches.sp")))
+    found["r_ls"] = spice_run.value(log, "r_ls_ohm", "resistance")
+    found["r_hs"] = spice_run.value(log, "r_hs_ohm", "resistance")
     log, _ = spice_run.simulate(folder, "switches", deck("power stage", head, netlist, SWITCH_BODY % {"half": vdd / 2}))
-    found["r_ls"] = spice_run.value(log, "r_ls", "switches")
-    found["r_hs"] = spice_run.value(log, "r_hs", "switches")
     found["q_gate"] = spice_run.value(log, "q_gate", "switches")
     t_ls_on = spice_run.value(log, "t_ls_on", "switches")
     t_ls_off = spice_run.value(log, "t_ls_off", "switches")

@@ -126,9 +126,9 @@ meas tran done_v find v(done) at={stop:g}
 
 
 def measure_deck(root, head, netlist, offchip, vdd, code):
-    # the second cycle is measured (the first settles the auto-zero capacitors); it ends about
-    # 4 us after its edge at every corner, so the run stops 8 us after that edge
-    stop = FIRST_EDGE + PERIOD + MEASURE_AFTER_EDGE
+    # one cycle, as zero_detect judges it: it ends about 4 us after its edge at every corner, so the
+    # run stops 8 us after that edge
+    stop = FIRST_EDGE + MEASURE_AFTER_EDGE
     return f"""* I_P at code {code}
 {head}
 .include "{netlist}"
@@ -142,9 +142,8 @@ def measure_deck(root, head, netlist, offchip, vdd, code):
 save v(lsmon) v(vi) v(vo) i(vil)
 tran {PRINT_STEP:g} {stop:g} 0 {MAX_STEP:g} uic
 meas tran t_on1 trig v(lsmon) val={vdd / 2:g} rise=1 targ v(lsmon) val={vdd / 2:g} fall=1
-meas tran t_on2 trig v(lsmon) val={vdd / 2:g} rise=2 targ v(lsmon) val={vdd / 2:g} fall=2
-meas tran i_peak max i(vil) from={FIRST_EDGE + PERIOD:g} to={stop:g}
-meas tran vi_mean avg v(vi) from={FIRST_EDGE + PERIOD:g} to={stop:g}
+meas tran i_peak max i(vil) from={FIRST_EDGE:g} to={stop:g}
+meas tran vi_mean avg v(vi) from={FIRST_EDGE:g} to={stop:g}
 .endc
 .end
 """
@@ -214,8 +213,7 @@ def main():
     # I_P at the corner
     log, measure_seconds = simulate(folder, "measure", measure_deck(root, corner_header, netlist, offchip, vdd, code))
     print(f"I_P at code {code}, {temp:g} C, V_O {vdd:g} V: {measure_seconds:.0f} s")
-    for cycle in (1, 2):
-        print(f"t_on{cycle}_us = {value(log, f't_on{cycle}', 'measure') * 1e6:.4f}")
+    print(f"t_on1_us = {value(log, 't_on1', 'measure') * 1e6:.4f}")
     print(f"vi_mean_mv = {value(log, 'vi_mean', 'measure') * 1e3:.2f}")
     print(f"ip_ma = {value(log, 'i_peak', 'measure') * 1e3:.3f}")
 
