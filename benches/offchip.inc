@@ -1,6 +1,11 @@
 * off-chip network, sources and the macro, shared by the converter benches
 * needs .param vi, vdd, code, t_edge (first CLK edge)
 
+* The converter runs start from uic, where KLU takes about 6% less time than SPARSE 1.3 with the
+* same timepoints. The block benches, which solve an operating point first, keep SPARSE: KLU's
+* gmin and source stepping failed on a floating layout net of vi_conv at ss_cold.
+.option klu
+
 * generator: 3 ohm, set so that the mean V_I is the row's V_I for I_P = 25 mA
 .param e_cycle = {10u*25m*25m/2*vdd/(vdd-vi)}
 .param v_gen = {vi + 3*e_cycle*10k/vi}

@@ -35,8 +35,10 @@ xreset cls reset 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 as=1.45p ad=0.725p ps=11.16u
 .save v(cls) v(reset) v(vi) v(fb)
 
 * T_ON = C_LS*V_REF/(g*(V_I + V_os)) at two V_I gives V_os with C_LS and g cancelled.
+* A 10 ns print step (and so a 10 ns largest step), as in the converter's vi_offset bench: CLS is a
+* straight ramp at the crossing. The 200 mV run crosses V_REF near 3 us and stops at 4.5 us.
 .control
-tran 2n 7.5u
+tran 10n 7.5u
 meas tran t_release when v(reset)=0.6 fall=1
 meas tran t_ref when v(cls)=0.4 rise=1
 meas tran vi_mean avg v(vi) from=1.6u to=t_ref
@@ -44,7 +46,7 @@ let t_on_low = t_ref - t_release
 let vi_low = vi_mean
 alterparam vi=0.2
 reset
-tran 2n 7.5u
+tran 10n 4.5u
 meas tran t_release when v(reset)=0.6 fall=1
 meas tran t_ref when v(cls)=0.4 rise=1
 meas tran vi_mean avg v(vi) from=1.6u to=t_ref

@@ -194,9 +194,8 @@ def report(bench, w):
         put("ip_ma", whole[1]["ip"] * 1e3)
         put("bad_periods", sum(bad(r) for r in whole))
     elif bench in ("cycles", "short_clk"):
-        need = 4 if bench == "cycles" else 2
-        if len(whole) < need:
-            raise WaveError(f"fewer than {need} whole periods")
+        if len(whole) < 2:
+            raise WaveError("fewer than two whole periods")
         put("bad_periods", sum(bad(r) for r in whole))
     elif bench == "powerup":
         before = w["t"] < recs[0]["edge"]

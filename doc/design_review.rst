@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reading it against the requirements, one reviewer
 hunting ordinary operation, one limits and mode changes, one budgets. A second reading of the plan
 added three more cases (S1 to S3). Each case below held for the plan and was fixed in it; the last
-column names the bench or run of the project that covers it. What each run showed at each corner
-is in the project's Review status.
+column names the bench or run of the project that covers it. G6 and H5 come from the review of the
+built specification and of its revisions, and concern CI's run time; that review's other findings
+are not in this table yet. What each run showed at each corner is in the project's Review status.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +96,15 @@ is in the project's Review status.
      - medium
      - The idle current is averaged from act falling to the next CLK edge.
      - idle; the unit test of the idle window
+   * - G6
+     - CI cannot finish on a 2-core machine: 338 CPU-minutes in the review's clean-clone run, and
+       that run pinned to two cores was stopped at 125 minutes with a third of the rows still to run.
+     - high
+     - KLU in every configuration; the model-moving fault aimed at the power stage's own switch
+       row instead of the efficiency bench; the trim's measuring run ends after one cycle.
+     - the run-time table in the README, from a clean-clone CI run pinned to two cores
+   * - H5
+     - The rows of the next landings cost more than CI can carry without a budget for each bench.
+     - high
+     - A table of every bench's minutes from the clean-clone run; a new row comes with its cost.
+     - the run-time table in the README

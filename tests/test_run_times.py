@@ -53,3 +53,34 @@ def test_log_older_than_its_command_fails(tmp_path):
     write_run(tmp_path, "boost/spec/idle/tt/run.log", 2000, 1000)
     with pytest.raises(run_times.TimeError):
         run_times.minutes_by_bench(tmp_path)
+
+
+def test_table_puts_runs_side_by_side(tmp_path, capsys):
+    write_run(tmp_path / "a", "boost/spec/idle/tt/run.log", 0, 120)
+    write_run(tmp_path / "b", "boost/spec/idle/tt/run.log", 0, 60)
+    write_run(tmp_path / "b", "boost/spec/switches/tt/run.log", 0, 6)
+    run_times.main([f"before={tmp_path / 'a'}", f"after={tmp_path / 'b'}"])
+    lines = capsys.readouterr().out.splitlines()
+    assert "| boost | idle | 1 | 2.0 | 1 | 1.0 |" in lines
+    assert "| boost | switches | - | - | 1 | 0.1 |" in lines
+    assert lines[-1] == "| all | | 1 | 2.0 | 2 | 1.1 |"
+
+
+def test_argument_without_a_label_fails(tmp_path):
+    with pytest.raises(run_times.TimeError):
+        run_times.main([str(tmp_path)])
+
+
+def test_a_fault_is_one_row_with_its_reruns(tmp_path):
+    write_run(tmp_path, "boost/faults/ls_width_lost_zero/run/spec/switches/tt/run.log", 0, 3)
+    write_run(tmp_path, "boost/faults/ls_width_lost_zero/run/spec/switches/ff_hot/run.log", 0, 3)
+    table = run_times.minutes_by_bench(tmp_path)
+    assert len(table[("boost", "fault ls_width_lost_zero")]["runs"]) == 2
+    assert table[("boost", "fault ls_width_lost_zero")]["minutes"] == pytest.approx(0.1)
+
+
+def test_a_faults_own_signoff_run_is_not_counted_twice(tmp_path):
+    write_run(tmp_path, "boost/faults/max_on_time_stack/run.log", 0, 600)
+    write_run(tmp_path, "boost/faults/max_on_time_stack/run/spec/on_time/tt/run.log", 0, 60)
+    table = run_times.minutes_by_bench(tmp_path)
+    assert table[("boost", "fault max_on_time_stack")]["minutes"] == pytest.approx(1.0)

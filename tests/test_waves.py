@@ -361,3 +361,9 @@ def test_logic_is_read_against_the_supply_as_it_ramps():
     recs = waves.periods(w)
     assert [r["ls_pulses"] for r in recs] == [1, 1]
     assert recs[0]["t_on"] == pytest.approx([1.25e-6], rel=0.01)
+
+
+@pytest.mark.parametrize("bench", ["cycles", "short_clk"])
+def test_one_whole_period_is_too_few(bench):
+    with pytest.raises(waves.WaveError):
+        waves.report(bench, converter(n_periods=1))

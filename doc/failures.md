@@ -110,6 +110,31 @@ simulates cls_array from its layout; a schematic run of the converter has the wr
 | With trtol=7 and no timestep guide, or a guide with 100 ns spacing at ss_cold, zero_detect ran to its end but the high side never turned off | Not analysed: the runs differ from the passing ones only in the larger steps the missing or sparser guide allows | The guide's breakpoints stay through phi1 and the high side |
 | The restart bench read a negative T_ON when the second edge fell in the low side | It paired the first LS start after the edge with the first LS end after it, which was the end of the cut pulse | Each pulse is counted from its start after the edge to its own end |
 
+## CI run time
+
+Trials on one zero_detect run (tt, V_I 200 mV, code 32, extracted core, six to nine runs sharing the
+machine; CPU seconds from `/usr/bin/time`), against 108 s and 3,627 timepoints with KLU and the
+present options:
+
+| trial | what it gave | kept |
+|---|---|---|
+| The earlier trials of trtol 2 and 3 with the guide in place gave exactly the timepoints of trtol=1 | Any XSPICE device (the guide's square source; the trim's bridges and d_cosim) makes ngspice reset trtol to 1 ("Reducing trtol to 1 for xspice 'A' devices") unless `set xtrtol` overrides it, so those trials ran at trtol=1 | Nothing was learnt about trtol from them |
+| trtol=7 through `set xtrtol=7`, with the guide | 61 s and 1,920 timepoints, but T_ON 1.182 us against 1.334 us and I_P 23.19 mA against 26.14 mA | trtol stays 1 |
+| trtol=3 through `set xtrtol=3`, with the guide | "Timestep too small" 3.80 us into the run | trtol stays 1 |
+| No guide: trtol=1, 3 and 7 | 97, 74 and 54 s; the high side's turn-off current 0.2852, 0.2859 and 1.775 mA against 0.2847 mA, max(LX - V_O) 0.184, 0.184 and 0.390 V against 0.184 V | The guide stays |
+| abstol=1e-9 or reltol=3e-4 | 62 and 60 s, and in both runs the high side never turned off | abstol and reltol stay |
+| chgtol=1e-13 | 78 s and 2,275 timepoints; the turn-off current 0.2889 mA and max(LX - V_O) 0.1859 V, against 0.2847 mA and 0.1837 V | chgtol stays at its default |
+| 2 fF on each of the sequencer's 44 nets without a wire load, to slow its gate edges | 3,615 timepoints: its edges do not set the step | Not used |
+| `.save` of the 14 vectors that the bench writes | The same timepoints and no faster | Not used |
+| KLU in place of SPARSE 1.3 | 108 against 114 s (the review measured 115 against 134 s alone; a pair pinned to a core each, 99.6 against 106.5 s), 3,627 against 3,620 timepoints, and every figure that the bench prints within 0.006% (min(LX) -0.209661 against -0.209673 V the widest) | KLU for the converter runs |
+| KLU in every configuration (trial CI run of 3eba8e2) | The block decks that solve an operating point first failed at ss_cold: on_time and the model's timer deck found no V_REF crossing, because KLU's gmin and source stepping failed on a floating layout net of vi_conv where SPARSE's dynamic gmin stepping completes. The max_on_time_stack fault then failed without its patch | KLU only in the off-chip network that the converter runs include, which start from uic |
+
+A profile of the same run (`perf record`, 2 us of it) puts 54% of the time in the PSP model's
+evaluation and 16% in the maths library that it calls; the timepoints gather in five clusters a
+cycle (the start, phi1's start and end, the low side's end and the zero crossing) of 200 to 560
+points each, at steps of 3 to 40 ps, set by the truncation error at trtol=1. What remains to cut is
+therefore the number of transistor cycles that CI simulates, not the cost of one.
+
 ## Trim logic
 
 | failure | cause | fix |
