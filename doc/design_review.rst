@@ -100,8 +100,9 @@ are not in this table yet. What each run showed at each corner is in the project
      - CI cannot finish on a 2-core machine: 338 CPU-minutes in the review's clean-clone run, and
        that run pinned to two cores was stopped at 125 minutes with a third of the rows still to run.
      - high
-     - KLU in every configuration; the model-moving fault aimed at the power stage's own switch
-       row instead of the efficiency bench; the trim's measuring run ends after one cycle.
+     - KLU in the converter runs; the model-moving fault aimed at the power stage's own switch row
+       instead of the efficiency bench; the trim's measuring run ends after one cycle; the cycles
+       bench runs two periods; vi_conv's offset bench takes 10 ns steps.
      - the run-time table in the README, from a clean-clone CI run pinned to two cores
    * - H5
      - The rows of the next landings cost more than CI can carry without a budget for each bench.

@@ -71,16 +71,10 @@ def test_argument_without_a_label_fails(tmp_path):
         run_times.main([str(tmp_path)])
 
 
-def test_a_fault_is_one_row_with_its_reruns(tmp_path):
+def test_a_fault_is_one_row_of_its_reruns_without_its_own_signoff_run(tmp_path):
+    write_run(tmp_path, "boost/faults/ls_width_lost_zero/run.log", 0, 600)
     write_run(tmp_path, "boost/faults/ls_width_lost_zero/run/spec/switches/tt/run.log", 0, 3)
-    write_run(tmp_path, "boost/faults/ls_width_lost_zero/run/spec/switches/ff_hot/run.log", 0, 3)
+    write_run(tmp_path, "boost/faults/ls_width_lost_zero/run/spec/switches/ff_hot/run.log", 0, 60)
     table = run_times.minutes_by_bench(tmp_path)
     assert len(table[("boost", "fault ls_width_lost_zero")]["runs"]) == 2
-    assert table[("boost", "fault ls_width_lost_zero")]["minutes"] == pytest.approx(0.1)
-
-
-def test_a_faults_own_signoff_run_is_not_counted_twice(tmp_path):
-    write_run(tmp_path, "boost/faults/max_on_time_stack/run.log", 0, 600)
-    write_run(tmp_path, "boost/faults/max_on_time_stack/run/spec/on_time/tt/run.log", 0, 60)
-    table = run_times.minutes_by_bench(tmp_path)
-    assert table[("boost", "fault max_on_time_stack")]["minutes"] == pytest.approx(1.0)
+    assert table[("boost", "fault ls_width_lost_zero")]["minutes"] == pytest.approx(1.05)

@@ -42,7 +42,7 @@ macro's datasheet, with the tester procedure for the trim.
 
 ## Results
 
-Figures from the CI run of commit 2048602 on 2026-12-21 (.ci/run in a clean clone, signoff run on every configuration); every figure is from the schematic unless the last column says otherwise.
+Figures from the CI run of commit b7e88d5 on 2026-12-21 (.ci/run in a clean clone, signoff run on every configuration); every figure is from the schematic unless the last column says otherwise.
 
 | row | limit | unit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|---|
@@ -67,13 +67,14 @@ Figures from the CI run of commit 2048602 on 2026-12-21 (.ci/run in a clean clon
 | eta_300mv_model | >= 85 (stretch) | % | 89.07 | 89.01 | 77.78 | schematic |
 | cycles_30mv | <= 0 (stretch) | periods | 0 | 0 | 0 | schematic |
 | ip_untrimmed | 22.5 to 27.5 (stretch) | mA | 26.14 | 30.34 | 22.3 | schematic |
+| ls_r_on | <= 0.3 | ohm | 0.199 | 0.2341 | 0.2007 | schematic |
 | slow_powerup | <= 0 | runs | 0 | not run | not run | schematic |
 | powerup_clear | <= 0 | states | 0 | not run | not run | schematic |
 | upset_restart | <= 0 | states | 0 | not run | not run | schematic |
 | short_clk | <= 0 | periods | 0 | not run | not run | schematic |
 | boost_cycles | <= 0 | periods | 0 | 0 | 0 | schematic |
 | efficiency_cycles | <= 0 | periods | 0 | 0 | 0 | schematic |
-| lx_overshoot | <= 0.4 | V | 0.1893 | 0.226 | 0.2679 | schematic |
+| lx_overshoot | <= 0.4 | V | 0.1893 | 0.2258 | 0.2679 | schematic |
 | cls_steps | <= 0 | steps | 0 (worst of 30 samples) | not run | not run | configured |
 | second_edge | <= 0 | cases | 0 | not run | not run | schematic |
 | code_ends | -3 to 3 | mA | 0.3157 | not run | not run | schematic |
@@ -92,16 +93,21 @@ model's I_P against one transistor cycle of the same run, and eta_300mv_model is
 figure. The logic and flow rows have no analog corner: the logic bench made 190 checks over eight
 plants and the reset test 6, and the flow timed the routed trim logic (227 cells, 9,435 um2 of
 core) at its slow and fast libraries with a 5% derate (setup 1.637 and 1.857 ns, hold 0.310 and
-0.096 ns) with no routing violation. The run ended SIGNOFF PASS on every configuration. The
+0.096 ns) with no routing violation. The run ended SIGNOFF PASS on every configuration. Against the CI run of
+2048602, whose figures the last landing printed, every figure is the same to the digits printed
+here but lx_overshoot at ss_cold (0.2258 against 0.2260 V), a peak that KLU's timepoints sample
+0.25 mV lower; ls_r_on is new. The
 stretch rows missed are ip_untrimmed at ss_cold and ff_hot (trimming brings I_P to 24.4 to 24.7 mA
 with codes 24, 10 and 45) and eta_300mv_model at ff_hot, where the controller's draw (2.3 uA in
 idle, about 100 uA through each phase) costs most. The three planted faults in boost.toml were
 caught: max_on_time_stack by max_on_time, ls_width_lost_zero (the low-side switch a tenth of its
-width) by eta_100mv, and trim_keep_over_target by logic_bench. Each drawn cell's own configuration
-ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match and its row met, and the
+width) by ls_r_on, and trim_keep_over_target by logic_bench. The same slip moves the model: the
+model bench on a patched copy at tt (`signoff sim`, 2026-12-21) gave r_ls 2.38 ohm against 0.199,
+the model's I_P 22.69 mA against 26.12 and its efficiency at 100 mV 52.7% against 80.5%. Each
+drawn cell's own configuration ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match and its row met, and the
 cls_array layout fault caught by LVS. The datasheet (doc/datasheet.md) gives the model's sweep, its
 parameters and the tester procedure; the plot below is the first cycle of the boost bench at tt in
-this run, and doc/core_layout.png shows the drawn core.
+the CI run of 2048602, and doc/core_layout.png shows the drawn core.
 
 ![i_L and phases at tt](doc/boost_tt.png)
 
@@ -128,46 +134,91 @@ mismatch samples.
 
 ### Run time
 
-The CI run of the table (`.ci/run` in a clean clone of commit 2048602, empty HOME, 2026-12-21)
-took 75.1 minutes on 8 cores and 485 CPU-minutes (user plus system), and ended SIGNOFF PASS on
-all four configurations. The run of commit 3ba2d66 just before it, with the same benches and rows
-and without the wire loads added in 2048602, took 54.8 minutes and 344 CPU-minutes, and the run of
-9179998, before the model, logic and flow benches, 34.1 minutes and 257 CPU-minutes. The machine
-accounts for part of the spread: the zero_detect run at tt and 200 mV (3,620 timepoints in both)
-took 3.2 minutes alone after the CI run and about 7.5 minutes inside it, among seven other runs.
-In 2048602's run the boost configuration's rows took 55.7 minutes, its three faults 12.3 minutes
-(the eta_100mv fault reruns the efficiency bench at three corners), and the three drawn cells'
-configurations the rest. In that run the model bench took 8 to 10 minutes of one core at each
-corner (3 to 4 of them the transistor cycle), the flow 4.2 minutes on two cores, and the logic
-bench and reset test about 20 seconds with their builds. CI stays over its 30-minute aim, and
-over the 120-minute stop on a 2-core machine; see signoff/pending.
+Nearly all of CI is ngspice runs of the whole macro, one thread a run. A transistor cycle costs
+about 100 s of one core (some 3,600 timepoints with about 550 PSP transistors, about 70% of the
+time in the transistor model and the maths it calls), so a bench costs what its runs' cycles
+cost. The table gives each bench's runs and minutes, summed over its runs
+(`python3 doc/run_times.py LABEL=build/signoff ...`, which takes a run's minutes as its log's last
+write less its start). f9e7a6b is the last landing and b7e88d5 this change, each run by `.ci/run`
+in a clean clone with an empty HOME on 2026-12-21: f9e7a6b pinned to four cores while a trial run
+and single runs used the other four, b7e88d5 on all eight and again pinned to two
+(`taskset -c 0,1 bash .ci/run`).
 
-Before the model and logic benches, the development run at df1a06a took 35.9 minutes on 8 cores
-and 238 CPU-minutes (`time signoff run signoff/boost.toml`, nothing else running), against 66
-minutes and 398 CPU-minutes for the development run before it. By bench, in CPU-minutes:
-cycles 46, trim 45, powerup 32, zero_detect 29, boost 18, efficiency 14, second_edge 10,
-vi_offset 8, slow_powerup 7, short_clk 5, zd_offset 5, cls_steps 4, the rest under 4 each.
+| configuration | bench | runs, f9e7a6b, 4 cores | minutes, f9e7a6b, 4 cores | runs, b7e88d5, 8 cores | minutes, b7e88d5, 8 cores | runs, b7e88d5, 2 cores | minutes, b7e88d5, 2 cores |
+|---|---|---|---|---|---|---|---|
+| boost | trim | 3 | 42.1 | 3 | 35.4 | 3 | 36.1 |
+| boost | powerup | 16 | 29.1 | 16 | 27.6 | 16 | 31.8 |
+| boost | cycles | 6 | 49.3 | 6 | 22.0 | 6 | 28.6 |
+| boost | zero_detect | 14 | 24.7 | 14 | 25.5 | 14 | 27.9 |
+| boost | boost | 3 | 21.4 | 3 | 15.4 | 3 | 18.7 |
+| boost | model | 3 | 14.5 | 3 | 12.3 | 3 | 17.2 |
+| boost | efficiency | 3 | 12.8 | 3 | 12.7 | 3 | 11.2 |
+| boost | slow_powerup | 1 | 8.2 | 1 | 6.8 | 1 | 8.4 |
+| boost | second_edge | 3 | 7.5 | 3 | 6.7 | 3 | 6.8 |
+| boost | vi_offset | 30 | 7.3 | 30 | 6.1 | 30 | 5.3 |
+| boost | short_clk | 1 | 4.5 | 1 | 4.2 | 1 | 4.7 |
+| boost | idle | 1 | 3.1 | 1 | 2.6 | 1 | 3.5 |
+| boost | ls_offset | 30 | 3.1 | 30 | 2.5 | 30 | 3.4 |
+| boost | fault max_on_time_stack | 6 | 2.3 | 6 | 1.2 | 6 | 3.1 |
+| boost | cls_steps | 30 | 3.3 | 30 | 3.2 | 30 | 3.0 |
+| boost | zd_offset | 30 | 4.9 | 30 | 3.5 | 30 | 3.0 |
+| boost | flow | 1 | 2.9 | 1 | 2.2 | 1 | 2.9 |
+| boost | net_10mv | 1 | 2.8 | 1 | 2.6 | 1 | 2.7 |
+| boost | idle_vi0 | 1 | 2.7 | 1 | 2.3 | 1 | 2.6 |
+| boost | on_time | 3 | 1.7 | 3 | 1.3 | 3 | 1.3 |
+| boost | bias_start | 3 | 1.2 | 3 | 0.9 | 3 | 0.9 |
+| boost | vi_loop | 6 | 0.6 | 6 | 0.5 | 6 | 0.6 |
+| boost | logic | 1 | 0.4 | 1 | 0.3 | 1 | 0.4 |
+| boost | fault trim_keep_over_target | 2 | 0.3 | 2 | 0.2 | 2 | 0.3 |
+| boost | cmp_loop | 3 | 0.1 | 3 | 0.1 | 3 | 0.0 |
+| boost | fault ls_width_lost_zero | 7 | 21.4 | 4 | 0.0 | 4 | 0.0 |
+| boost | switches | - | - | 3 | 0.0 | 3 | 0.0 |
+| boost | cls_array extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
+| boost | vi_conv extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
+| boost | cmp_az extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
+| cls_array | drc | 1 | 0.6 | 1 | 0.4 | 1 | 0.7 |
+| cls_array | cls_steps | 3 | 0.6 | 3 | 0.2 | 3 | 0.6 |
+| cls_array | fault cls_unit_wrong_bit | 2 | 0.1 | 2 | 0.1 | 2 | 0.1 |
+| cls_array | cls_array extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
+| cmp_az | cmp_delay | 3 | 0.5 | 3 | 0.3 | 3 | 0.9 |
+| cmp_az | drc | 1 | 0.4 | 1 | 0.3 | 1 | 0.8 |
+| cmp_az | cmp_az extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
+| vi_conv | vi_conv_offset | 30 | 12.7 | 30 | 3.6 | 30 | 3.7 |
+| vi_conv | drc | 1 | 0.5 | 1 | 0.4 | 1 | 0.6 |
+| vi_conv | vi_conv extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
+| all | | 255 | 287.5 | 255 | 203.3 | 255 | 232.0 |
 
-What made the converter runs cheaper, with every row and corner kept:
-- The timestep guide (benches/guide.inc) sets its 20 ns breakpoints only before each CLK edge and
-  while act is high and LSMON low, that is through phi1 and the high side; it reads act and LSMON
-  as voltages and drives only its own resistors. The old guide held them for 14 us after every
-  edge, through the low side's on-time and, at high V_I, 8 us of idle. A zero_detect run at
-  200 mV now takes 3,625 timepoints against 5,596.
-- CLK's route now carries its wire load (20 fF) in boost_ctl. Without it, guides that ended
-  earlier than the old one stopped runs a nanosecond into a CLK edge (doc/failures.md).
-- The single-cycle runs (zero_detect, powerup, second_edge, the trim's measuring run) end a few
-  microseconds after their cycle instead of at a fixed 12 us or a whole period.
-- The offset benches take 5 to 10 ns steps (CLS and LX are straight ramps at the trip), which gave
-  the same offsets within 0.002 mV at a third of the run time.
-Looser tolerances were tried and not used: trtol=7 stopped half of 29 trial runs with "timestep
-too small", and reltol=1e-3 lost the zero crossing (doc/failures.md).
+| run | cores | wall minutes | CPU-minutes (user plus system) |
+|---|---|---|---|
+| f9e7a6b | 4 (beside other runs) | 80.3 | 276.2 |
+| b7e88d5 | 8 | 27.3 | 203.4 |
+| b7e88d5 | 2 | 116.5 | 229.5 |
 
-What remains: the time of a converter run now goes to the switching
-events themselves: the uic start, the start and end of phi1 and the two LX edges of the high side
-take nearly 90% of a cycle's timepoints (zero_detect at 200 mV), at steps down to 0.05 ns. With the present guide,
-trtol=2 and 3 (26 zero_detect runs over the three corners) and Newton iteration limits of 20 to 100
-(6 runs) gave exactly the timepoints of trtol=1 and the default limit, so neither sets those steps now.
+Every run ended SIGNOFF PASS on all four configurations. On 8 cores CI is within its 30-minute
+aim and 2% over its 200 CPU-minutes. Pinned to two cores it took 116.5 minutes, over the
+100-minute aim and 3.5 minutes inside CI's 120-minute stop: its runs took 14% more minutes than
+the same runs on 8 cores, and there is no room for new rows (signoff/pending, ci_time). The cuts,
+with every row, corner and sample kept:
+- The converter runs use the KLU solver (`.option klu` in benches/offchip.inc): about 6% less time
+  in a pair of runs pinned to a core each, with the same timepoints. The block benches keep SPARSE
+  1.3, because KLU's operating points failed at ss_cold (doc/failures.md).
+- The fault ls_width_lost_zero is caught by the new row ls_r_on (the power stage alone, two
+  operating points a corner) instead of eta_100mv, which reran the efficiency bench at three
+  corners on one core (21 minutes).
+- The trim's measuring run ends after the first cycle at the found code instead of measuring the
+  second: ip_trimmed is the same at every corner to the 0.001 mA that the bench prints.
+- The cycles bench runs two periods instead of four: a first cycle from power-up and one after a
+  whole period with 50 us of CLK high. In f9e7a6b's run periods 3 and 4 gave the verdicts of
+  period 2 and its T_phi1 within 0.1 ns, while T_ON drifted by at most 1.1% a period as V_I
+  settled. This is the largest cut (27 minutes, KLU included).
+- vi_conv's own offset bench takes 10 ns steps and a 4.5 us second run, as the converter's
+  vi_offset bench does: every sample's offset within 0.0024 mV, 12.7 to 3.6 minutes.
+
+Each bench keeps signoff's time-out of 30 minutes a run, or its own (trim 45, slow_powerup 40,
+model and flow 20). The longest runs of the 2-core run were the trim at 12.9 minutes a corner
+(search and measuring run), slow_powerup 8.4, boost 6.8 and the model bench 6.5, so every bench
+has at least three times its longest run. Options tried and not used are in doc/failures.md
+(CI run time).
 
 ## Use
 
@@ -182,7 +233,8 @@ draws the timer core's cells into build/gds, `make core-png` redraws doc/core_la
 curves` runs the model bench at the three corners and redraws the datasheet's curves with the
 transistor points of the last whole signoff run in build/ (`make signoff` first); `make model`
 builds the cycle model alone, and `make flow-png` runs the trim logic's flow and redraws
-doc/trim_ctl_layout.png.
+doc/trim_ctl_layout.png. After a whole run, `python3 doc/run_times.py now=build/signoff` prints
+its run-time table.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command: only its last line
 SIGNOFF PASS means signed off; SIGNOFF OPEN means every miss is on the pending list), ngspice 45

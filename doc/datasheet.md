@@ -160,16 +160,20 @@ vi_conv.
 
 ## Electrical characteristics
 
-Every figure in the table comes from run C, the CI run (`.ci/run` in a clean clone) of commit
-2048602 on 2026-12-21, which ran `signoff run` on every configuration and ended SIGNOFF PASS. In
+Every figure in the table but ls_r_on comes from run C, the CI run (`.ci/run` in a clean clone)
+of commit 2048602 on 2026-12-21, which ran `signoff run` on every configuration and ended SIGNOFF
+PASS. In
 its converter benches and the model bench, cls_array, vi_conv and cmp_az (the drawn timer core) are
 simulated from their extracted layouts and the other cells from their schematics. signoff labels
 such a run "schematic", and that is the label used here. The rows cmp_loop_pm and cls_steps
 simulate drawn cells alone and are marked "extracted". The model rows compare the cycle model with
 one transistor cycle of the same run, and the logic and flow rows come from the trim logic's own
-benches in that run. Unless a row says otherwise, the converter runs at code 32 (untrimmed), and
-efficiency is the energy into storage less all controller energy from V_O, over the energy from
-V_I. It is taken over the periods after the first, which settles the auto-zero capacitors.
+benches in that run. Run D, the CI run of commit b7e88d5 on the same day (SIGNOFF PASS on every
+configuration), gave every figure of the table to the digits printed here but lx_overshoot at
+ss_cold (0.2258 V), and added the row ls_r_on. Unless a row says otherwise, the converter runs at
+code 32 (untrimmed), and efficiency is the energy into storage less all controller energy from
+V_O, over the energy from V_I. It is taken over the periods after the first, which settles the
+auto-zero capacitors.
 
 | row | what it is | limit | unit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
@@ -182,7 +186,8 @@ V_I. It is taken over the periods after the first, which settles the auto-zero c
 | code_ends | i_L at high-side turn-off at codes 0 and 63, 200 mV | -3 to 3 | mA | 0.3157 | not run | not run | schematic |
 | lx_overshoot | largest LX - V_O in the boost bench | <= 0.4 | V | 0.1893 | 0.226 | 0.2679 | schematic |
 | idle_current | draw from V_O between cycles, 27 C | <= 0.5 | uA | 0.185 | not run | not run | schematic |
-| cycles_50mv | periods of four at 50 mV without one whole cycle ending at zero detection and positive net charge | <= 0 | periods | 0 | 0 | 0 | schematic |
+| ls_r_on | low-side switch at 10 mA, power stage alone (run D) | <= 0.3 | ohm | 0.199 | 0.2341 | 0.2007 | schematic |
+| cycles_50mv | periods at 50 mV without one whole cycle ending at zero detection and positive net charge (four periods in run C, two in run D) | <= 0 | periods | 0 | 0 | 0 | schematic |
 | boost_cycles | bad periods of the boost bench | <= 0 | periods | 0 | 0 | 0 | schematic |
 | efficiency_cycles | bad periods of the efficiency bench | <= 0 | periods | 0 | 0 | 0 | schematic |
 | ls_offset | low-side comparator offset after auto-zero, 3 sigma band of 30 samples | -2 to 2 | mV | 0.247 to 0.559 | not run | not run | schematic |
@@ -428,5 +433,5 @@ These items stay in signoff/pending.
   crossed corner ss_hot_low, while its row binds tt alone and zd_error is met at every crossing.
 - On a slow power-up at ff_hot the level reset releases at 0.52 V and the first cycle after it ends
   with the high side turning off at 15.5 mA, so that corner's run of slow_powerup is bad.
-- CI took 75.1 minutes and 485 CPU-minutes on 8 cores in run C, against an aim of about
-  30 minutes, and a 2-core machine would need well over its 120-minute stop.
+- CI took 27.3 minutes and 203.4 CPU-minutes on 8 cores in run D, and 116.5 minutes
+  pinned to two cores, against aims of 200 CPU-minutes and 100 minutes on two cores.

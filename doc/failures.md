@@ -129,6 +129,15 @@ present options:
 | KLU in place of SPARSE 1.3 | 108 against 114 s (the review measured 115 against 134 s alone; a pair pinned to a core each, 99.6 against 106.5 s), 3,627 against 3,620 timepoints, and every figure that the bench prints within 0.006% (min(LX) -0.209661 against -0.209673 V the widest) | KLU for the converter runs |
 | KLU in every configuration (trial CI run of 3eba8e2) | The block decks that solve an operating point first failed at ss_cold: on_time and the model's timer deck found no V_REF crossing, because KLU's gmin and source stepping failed on a floating layout net of vi_conv where SPARSE's dynamic gmin stepping completes. The max_on_time_stack fault then failed without its patch | KLU only in the off-chip network that the converter runs include, which start from uic |
 
+Earlier cuts, kept: the timestep guide holds its 20 ns breakpoints only before each CLK edge and
+through phi1 and the high side (a zero_detect run at 200 mV went from 5,596 to 3,625 timepoints);
+CLK's route carries its 20 fF wire load, without which shorter guides stopped runs a nanosecond
+into a CLK edge; the single-cycle runs end a few microseconds after their cycle; the offset benches
+take 5 to 10 ns steps. Earlier CI runs in a clean clone on 8 cores took 34.1 minutes and 257
+CPU-minutes (9179998), 54.8 and 344 (3ba2d66, with the model, logic and flow benches) and 75.1 and
+485 (2048602, with the wire loads of the macro's pins and phase lines); the review measured 65.0
+minutes and 338 CPU-minutes for the landing after them.
+
 A profile of the same run (`perf record`, 2 us of it) puts 54% of the time in the PSP model's
 evaluation and 16% in the maths library that it calls; the timepoints gather in five clusters a
 cycle (the start, phi1's start and end, the low side's end and the zero crossing) of 200 to 560

@@ -13,9 +13,9 @@ overshoot and 0.002 mV of offset; the README's results come from that run.
 
 | # | finding | test | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| R1 | CLK level read as a request | cycles: one whole cycle in each of four periods with the 50% duty CLK; short_clk: 20 ns CLK pulses | met at 50 and 30 mV; short_clk 0 bad periods | cycles met | cycles met |
+| R1 | CLK level read as a request | cycles: one whole cycle in each period with the 50% duty CLK (four periods in the development run, two since b7e88d5, whose CI run met them at every corner); short_clk: 20 ns CLK pulses | met at 50 and 30 mV; short_clk 0 bad periods | cycles met | cycles met |
 | R2 | lock-up from power-up latch states | powerup_clear: act, lsend and seen in each of 8 states with the power-on capacitor empty | met in all 8 states | not run (a logic case) | not run |
-| R3 | delay line never reset between cycles | cycles prints T_phi1 of every period; phi1_time row (on_time bench) | 1.671 us in periods 1 and 4 (50 mV) | 2.075 / 2.074 us | 1.289 / 1.289 us |
+| R3 | delay line never reset between cycles | cycles prints T_phi1 of every period; phi1_time row (on_time bench) | 1.671 us in periods 1 and 4 (50 mV); 1.671 us in periods 1 and 2 in the CI run of b7e88d5 | 2.075 / 2.074 us | 1.289 / 1.289 us |
 | R4 | runt LS pulse at the phi1 handover | T_ON of each cycle (cycles, boost, trim) | 5.28 us at 50 mV, 8.82 us at 30 mV, 1.33 us at 200 mV; none under 0.5 us | 6.17 / 10.35 us | 4.51 / 7.54 us |
 | R5 | auto-zero reference undefined, LX sampled | zero_detect at 50, 100, 200 and 300 mV; ls_offset runs the same phase sequence | every cycle ends at ZD | every cycle ends at ZD | every cycle ends at ZD |
 | R6 | ZD auto-zero cancels its own threshold | zero_detect prints i_L at HS turn-off (row zd_error) | +0.03 to +0.44 mA | -0.77 to -0.23 mA | +0.81 to +1.15 mA |
@@ -45,6 +45,15 @@ tt). V_I = 0 with either sign of vi_conv's offset: the V_I check's threshold (ab
 a DC sweep of the cell alone, 13.8 to 18.9 mV over 20 mismatch seeds) is far above vi_conv's
 residual offset (3 sigma under 1.2 mV), so idle_vi0 at the nominal part stands for both signs;
 no bench runs it with a mismatch sample.
+
+## Review of the built specification
+
+| # | finding | test | result |
+|---|---|---|---|
+| G6 | CI cannot finish on a 2-core machine | the run-time table of the README, from clean-clone CI runs on 8 cores and pinned to two | b7e88d5: 27.3 minutes and 203.4 CPU-minutes on 8 cores, 116.5 minutes on two; SIGNOFF PASS on every configuration in both; ci_time stays on the pending list |
+
+The other findings of that review (G1 to G5, G7) and of the review of its revisions (H1 to H4) are
+the work of later landings; H5, the CI budget, is answered by the same table.
 
 ## Crossed corners
 
