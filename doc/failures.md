@@ -125,6 +125,7 @@ present options:
 | abstol=1e-9 or reltol=3e-4 | 62 and 60 s, and in both runs the high side never turned off | abstol and reltol stay |
 | chgtol=1e-13 | 78 s and 2,275 timepoints; the turn-off current 0.2889 mA and max(LX - V_O) 0.1859 V, against 0.2847 mA and 0.1837 V | chgtol stays at its default |
 | 2 fF on each of the sequencer's 44 nets without a wire load, to slow its gate edges | 3,615 timepoints: its edges do not set the step | Not used |
+| method=trap in place of gear | 102 s and 2,847 timepoints; I_P 26.1343 mA and the turn-off current 0.2842 mA, against 26.1351 and 0.2847 mA | gear stays |
 | `.save` of the 14 vectors that the bench writes | The same timepoints and no faster | Not used |
 | KLU in place of SPARSE 1.3 | 108 against 114 s (the review measured 115 against 134 s alone; a pair pinned to a core each, 99.6 against 106.5 s), 3,627 against 3,620 timepoints, and every figure that the bench prints within 0.006% (min(LX) -0.209661 against -0.209673 V the widest) | KLU for the converter runs |
 | KLU in every configuration (trial CI run of 3eba8e2) | The block decks that solve an operating point first failed at ss_cold: on_time and the model's timer deck found no V_REF crossing, because KLU's gmin and source stepping failed on a floating layout net of vi_conv where SPARSE's dynamic gmin stepping completes. The max_on_time_stack fault then failed without its patch | KLU only in the off-chip network that the converter runs include, which start from uic |
