@@ -5,7 +5,7 @@ BENCH ?= boost
 CORNER ?= tt
 SIM_DIR = build/signoff/boost.sim
 
-.PHONY: boost test sim rtl model curves flow-png unit signoff layout core-png crossings clean
+.PHONY: boost test sim rtl model curves flow-png unit signoff layout core-png crossings sag clean
 
 # the converter at typical: eta, I_P, each cycle's T_ON, and a plot of i_L and the phases
 boost:
@@ -42,6 +42,11 @@ crossings: layout
 	  --at vi=0.05,0.3 --at code=32 --out build/crossings/converter
 	signoff sim signoff/crossings/crossings.toml bias_start on_time vi_loop cmp_loop ls_offset zd_offset cls_steps \
 	  --corner $(CROSSING_CORNERS) --samples 2 --out build/crossings/blocks
+
+# the long sag outside CI: V_O from 1.2 to 0.5 V and back with CLK running, at typical; its
+# results are recorded in the Review status
+sag: layout
+	signoff sim signoff/boost.toml sag --corner tt --out build/sag
 
 rtl: build/rtl/trim_ctl.vvp
 

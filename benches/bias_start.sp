@@ -11,7 +11,7 @@ vsupply vo 0 {vdd}
 venable en_source 0 pwl(0 0 200n 0 202n {vdd})
 renable en_source en 100
 
-xbias en i_ls i_zd i_vi i_dly i_check vo 0 bias
+xbias 0 en i_ls i_zd i_vi i_dly i_check vo 0 bias
 
 * comparator bias inputs: diode and mirror gates, through ammeters
 vmeter_ls i_ls ls 0
@@ -34,7 +34,7 @@ xdelay 0 dly tap done limit vo 0 dly
 
 * V_I check, enabled with the bias
 vmeter_check i_check check 0
-xcheck vi_in check en low vo 0 vi_check
+xcheck vi_in check en ready pass vo 0 vi_check
 
 .save v(vo) v(en) i(vmeter_ls) i(vmeter_zd) i(vmeter_vi) i(vmeter_dly) i(vmeter_check) i(vsupply)
 

@@ -5,7 +5,9 @@
 * Breakpoints every 20 ns hold the step near 8 ns: from larger steps ngspice stopped at the
 * delay line's stage edges, the low side's turn-on and the zero crossing. They run
 * - from 110 ns before each CLK edge (and before the restart bench's second edge) to 50 ns after it;
-* - while act is high and LSMON low: through phi1, the high side and the end of the cycle.
+* - while act is high and LSMON low: through the V_I check, phi1, the high side and the end of
+*   the cycle. The check (bias start-up and the check's own edges, under 1 us) keeps the guide:
+*   reading go instead would save about a hundred timepoints a cycle, untried against stops.
 * In the low side's on-time, where nothing switches until the comparator trips, and between
 * cycles the step grows by the circuit's own truncation error. The 110 ns head start keeps the
 * breakpoints off the CLK edges: one a rounding error away from an edge stopped a run.

@@ -1,6 +1,8 @@
 idle_vi0: the macro's average draw from VO over two periods with the generator at 0 V
 .include cells/boost_ctl.sp
-.param vi=0 code=32 t_edge=1u clk_high=50u
+* The first edge comes 2 us in: the level reset starts from zero under uic, and an edge
+* before it releases is cleared (a period without its check would read low).
+.param vi=0 code=32 t_edge=2u clk_high=50u
 .include benches/offchip.inc
 .include benches/guide.inc
 

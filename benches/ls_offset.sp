@@ -6,7 +6,7 @@ LS comparator residual offset after auto-zero, with the chip's bias, phase gap a
 vvo vo 0 {vdd}
 vact_src act_in 0 pwl(0 0 50n 0 52n {vdd})
 ract act_in act 100
-xbias act i_ls i_zd i_vi i_dly i_check vo 0 bias
+xbias 0 act i_ls i_zd i_vi i_dly i_check vo 0 bias
 
 * the other bias outputs into their blocks' input diodes
 xload_zd i_zd i_zd 0 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""The cycle model's parameters from block simulations at the corner, the model in Verilator, and one
-transistor cycle at V_I 200 mV and the same code to compare its I_P with."""
+"""The cycle model's parameters from block simulations at the corner, the model in Verilator, and
+transistor cycles at V_I 200 and 50 mV and the same code to compare its I_P with. The timer is
+fitted at 100 and 300 mV, so neither comparison point holds by construction; the idle current is
+the macro's after the 200 mV cycle."""
 
 import re
 import shutil
@@ -12,7 +14,9 @@ import spice_run
 import waves
 
 CODE = 32
+# the comparison points; the timer is fitted at 100 and 300 mV
 VI = 0.2
+VI_LOW = 0.05
 VREF = 0.4
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = [ROOT / "model/boost_cycle.sv", ROOT / "model/run_model.sv"]
@@ -94,6 +98,73 @@ meas tran t_ls_off trig v(ls_cmd) val=%(half)g fall=1 targ v(xdut.lsg) val=%(hal
 meas tran t_hs_off trig v(hs_cmd) val=%(half)g fall=1 targ v(xdut.hsg) val=%(half)g rise=1
 .endc"""
 
+def charge_run(name, stop, alter):
+    """One run of the timer deck: C_LS's charge time from its release to V_REF, printed as name."""
+    change = f"alterparam {alter}\nreset\n" if alter else ""
+    return (f"{change}tran 5n {stop}\n"
+            "meas tran t_release when v(cls_rst)=v(half) fall=1\n"
+            "meas tran t_cross when v(cls)=v(vref) rise=1 from=1.5u\n"
+            f"let {name} = t_cross - t_release\n"
+            f'echo "{name} = $&{name}"')
+
+
+# The timer as boost_ctl joins it (vi_conv into C_LS, the LS comparator's plate and the wire on CLS),
+# with phi1 from sources: C_LS released at 1.5 us, its crossing of VREF timed. Three runs fit the
+# model's timer at points the comparisons do not use: V_I 100 and 300 mV at code 32 give g/C and
+# V_os from 1/t = g*(V_I + V_os)/(C*V_REF); code 0 at 300 mV then splits g from C_LS's load.
+TIMER_BODY = """
+.param vi_fit=0.1 code=%(code)d
+vsupply vo 0 {vdd}
+vinput vi_source 0 {vi_fit}
+rinput vi_source vi 3
+vref_src vref_in 0 0.4
+rref vref_in vref 1k
+vact_src act_in 0 pwl(0 0 50n 0 52n {vdd})
+ract act_in act 100
+vazls_src azls_in 0 pwl(0 0 50n 0 52n {vdd} 1.4u {vdd} 1.402u 0)
+razls azls_in az_ls 100
+vsells_src sells_in 0 pwl(0 0 1.4005u 0 1.4025u {vdd})
+rsells sells_in sel_ls 100
+vrst_src rst_in 0 pwl(0 {vdd} 1.5u {vdd} 1.502u 0)
+rrst rst_in cls_rst 100
+xbias 0 act i_ls i_zd i_vi i_dly i_check vo 0 bias
+xload_zd i_zd i_zd 0 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+xload_dly i_dly i_dly 0 0 sg13_lv_nmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xload_check i_check i_check 0 0 sg13_lv_nmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xvi vi i_vi act az_ls cls vi_fb vi_fb vo 0 vi_conv
+xcls cls cls_rst t5 t4 t3 t2 t1 t0 0 cls_array
+xcmpls vref cls i_ls az_ls sel_ls 0 lsoff vo 0 ls_sample ls_sample cmp_az
+vt5 t5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 t0 0 {vdd*(code-2*floor(code/2))}
+* boost_ctl's wire load on CLS, and the sequencer's input on lsoff
+cw_cls cls 0 30f
+clsoff lsoff 0 15f
+rhalf_top vo half 1meg
+rhalf_bottom half 0 1meg
+.save v(cls) v(vref) v(cls_rst) v(half)
+.control
+%(runs)s
+.endc""" % {"code": CODE, "runs": "\n".join(charge_run(*run) for run in (
+    # 100 mV: about 2.6 us of charge at tt, 3.4 us at ss_cold
+    ("t_100", "6.5u", ""), ("t_300", "3.5u", "vi_fit=0.3"), ("t_300_code0", "3.5u", "code=0")))}
+
+
+def timer_fit(c_code, c_zero, t_100, t_300, t_300_code0):
+    """g, V_os and C_LS's load from the three charge times (c_code and c_zero: the array at CODE and at 0).
+
+    1/t is linear in V_I: its slope over 100 to 300 mV is g/(C*V_REF), its zero at -V_os. The ratio of
+    the two codes' times at 300 mV is (c_zero + c_load)/(c_code + c_load)."""
+    slope = (1 / t_300 - 1 / t_100) / 0.2
+    offset = (1 / t_100) / slope - 0.1
+    c_load = (c_zero * t_300 - c_code * t_300_code0) / (t_300_code0 - t_300)
+    g = slope * (c_code + c_load) * VREF
+    return g, offset, c_load
+
+
 # The controller's blocks as boost_ctl joins them, with the sequencer's phases from sources: phi1 from
 # 50 ns (the delay line times its own done), the low side from 1.5 us with C_LS charging at V_I 200 mV,
 # the high side from 3.3 us with LX falling through V_O at the slope zd_slope, then idle.
@@ -127,9 +198,9 @@ rhson hson_in hs_on 100
 vlx_src lx_in 0 pwl(0 0.05 3.3u 0.05 3.302u {vdd+zd_start} {3.302u+(zd_start+20m)/zd_slope} {vdd-20m})
 rlx lx_in lx 3
 
-xbias act i_ls i_zd i_vi i_dly i_check vo 0 bias
+xbias 0 act i_ls i_zd i_vi i_dly i_check vo 0 bias
 xdly run i_dly tap done limit vo 0 dly
-xchk vi i_check check vi_low vo 0 vi_check
+xchk vi i_check check vi_ready vi_low vo 0 vi_check
 xvi vi i_vi act az_ls cls vi_fb vi_fb vo 0 vi_conv
 xcls cls cls_rst t5 t4 t3 t2 t1 t0 0 cls_array
 xcmpls vref cls i_ls az_ls sel_ls 0 lsoff vo 0 ls_sample ls_sample cmp_az
@@ -183,29 +254,6 @@ let v_trip_slow = lx_zd - vo_zd
 echo "v_trip_slow = $&v_trip_slow"
 .endc""" % {"slow": ZD_SLOW_SLOPE, "code": CODE_SOURCES}
 
-# idle: the whole macro after a 2 us supply ramp, CLK low, LX held at V_I by the damping switch; V_I
-# comes through the generator's 3 ohm without the input capacitor, whose charging would need a working
-# operating point
-IDLE_BODY = """
-.include "%(macro)s"
-vsupply vo 0 pwl(0 0 2u {vdd})
-vinput vi_source 0 0.2
-rinput vi_source vi 3
-vref_src vref_in 0 0.4
-rref vref_in vref 1k
-vclk clk_in 0 0
-rclk clk_in clk 100
-%(code)sclsmon lsmon 0 20f
-xdut vo 0 lx vi vref clk t5 t4 t3 t2 t1 t0 lsmon boost_ctl
-.save i(vsupply) v(vo)
-.control
-tran 10n 30u 0 100n
-meas tran i_idle_avg avg i(vsupply) from=20u to=30u
-let i_idle = -i_idle_avg
-echo "i_idle = $&i_idle"
-.endc""" % {"macro": ROOT / "cells/boost_ctl.sp", "code": CODE_SOURCES}
-
-
 def parameters(folder, head, netlist, vdd):
     """Every model parameter from the block runs, with the run that gave it."""
     found = {}
@@ -217,16 +265,21 @@ def parameters(folder, head, netlist, vdd):
         found[f"c_bit{bit}"] = c_code[bit + 1] - c_code[0]
     c_untrimmed = c_code[0] + sum(found[f"c_bit{bit}"] for bit in range(6) if CODE >> bit & 1)
 
-    # T_ON = C_LS*V_REF/(g*(V_I + V_os)) at 50 and 200 mV, from the vi_offset bench
-    # The vi_offset bench's runs stop for tt; at ss_cold T_ON at 50 mV is 30% longer, so they run on.
-    timer = bench_body(ROOT / "benches/vi_offset.sp")
-    timer, stops = re.subn(r"(?m)^tran 10n (7\.5|4\.5)u$", lambda m: f"tran 10n {float(m[1]) * 1.6:g}u", timer)
-    if stops != 2:
-        fail("benches/vi_offset.sp: expected its two runs 'tran 10n 7.5u' and 'tran 10n 4.5u'")
-    log, _ = spice_run.simulate(folder, "timer", deck("timer at 50 and 200 mV", head, netlist, timer))
-    t_200 = spice_run.value(log, "t_on_200mv_us", "timer") * 1e-6
-    found["vi_offset"] = spice_run.value(log, "offset_mv", "timer") * 1e-3
-    found["g"] = c_untrimmed * VREF / (t_200 * (VI + found["vi_offset"]))
+    # the timer, fitted at 100 and 300 mV (the comparisons are at 50 and 200 mV)
+    log, _ = spice_run.simulate(folder, "timer", deck("timer at 100 and 300 mV", head, netlist, TIMER_BODY))
+    times = [spice_run.value(log, name, "timer") for name in ("t_100", "t_300", "t_300_code0")]
+    found["g"], found["vi_offset"], found["c_load"] = timer_fit(c_untrimmed, c_code[0], *times)
+
+    # the maximum on-time, from the timer bench of the delay line
+    log, _ = spice_run.simulate(folder, "on_time", deck("maximum on-time", head, netlist,
+                                                       bench_body(ROOT / "benches/on_time.sp")))
+    found["t_max_on"] = spice_run.value(log, "t_max_us", "on_time") * 1e-6
+
+    # the V_I check: its threshold and the charge of one check, from its own bench
+    log, _ = spice_run.simulate(folder, "vi_check", deck("V_I check", head, netlist,
+                                                        bench_body(ROOT / "benches/vi_check.sp")))
+    found["vi_threshold"] = spice_run.value(log, "threshold_mv", "vi_check") * 1e-3
+    found["q_check"] = spice_run.value(log, "charge_pc", "vi_check") * 1e-12
 
     log, _ = spice_run.simulate(folder, "resistance", deck("switch resistance", head, netlist,
                                                           bench_body(ROOT / "benches/switches.sp")))
@@ -244,15 +297,10 @@ def parameters(folder, head, netlist, vdd):
     t_ls_compare = spice_run.value(log, "t_ls_compare", "controller")
     v_trip_fast = spice_run.value(log, "v_trip_fast", "controller")
     v_trip_slow = spice_run.value(log, "v_trip_slow", "controller")
-    # the comparator's plate and the wire on C_LS, from the charge time with them on the node
-    t_charge = spice_run.value(log, "t_charge", "controller")
-    found["c_load"] = t_charge * found["g"] * (VI + found["vi_offset"]) / VREF - c_untrimmed
     found["ls_delay"] = t_ls_compare + t_ls_off - t_ls_on
     found["zd_threshold"] = v_trip_slow
     found["zd_delay"] = (v_trip_slow - v_trip_fast) / ZD_FAST_SLOPE + t_hs_off
 
-    log, _ = spice_run.simulate(folder, "idle", deck("macro in idle", head, netlist, IDLE_BODY))
-    found["i_idle"] = spice_run.value(log, "i_idle", "idle")
 
     found.update(vref=VREF, r_inductor=R_INDUCTOR, r_generator=R_GENERATOR, inductance=INDUCTANCE, vo=vdd)
     for name, number in found.items():
@@ -291,7 +339,7 @@ def read_model_output(output):
         match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line)
         if match:
             figures[match[1]] = float(match[2])
-    for name in ("ip_ma", "t_on_us", "eta300_pct", "trim_code", "trim_ip_ma"):
+    for name in ("ip_ma", "ip50_ma", "t_on_us", "eta300_pct", "trim_code", "trim_ip_ma"):
         if name not in figures:
             raise ValueError(f"the model printed no {name}")
     sweep = [line[len("sweep "):] for line in output.splitlines() if re.match(r"^sweep \d", line)]
@@ -300,22 +348,36 @@ def read_model_output(output):
     return figures, sweep
 
 
-def transistor_cycle(folder, head, netlist, vdd):
-    """One cycle of the transistor converter at V_I 200 mV and the same code, as the zero_detect bench runs it."""
+def transistor_cycle(folder, head, netlist, vdd, vi, to_next_edge):
+    """One cycle of the transistor converter at V_I vi and the model's code, as the zero_detect bench runs
+    it; with to_next_edge the run goes on to the next CLK edge, and the idle current after the cycle is
+    averaged from act falling to that edge, as the idle bench does."""
     body = converter_body(ROOT / "benches/zero_detect.sp")
-    body = re.sub(r"(?m)^\.param vi=\S+ code=\S+", f".param vi={VI:g} code={CODE}", body)
-    if f".param vi={VI:g} code={CODE}" not in body:
+    body = re.sub(r"(?m)^\.param vi=\S+ code=\S+", f".param vi={vi:g} code={CODE}", body)
+    if f".param vi={vi:g} code={CODE}" not in body:
         fail("benches/zero_detect.sp: no '.param vi=... code=...' line to set")
-    spice_run.simulate(folder, "converter", deck("converter, one cycle", head, netlist, body))
+    if to_next_edge:
+        body, found = re.subn(r"(?m)^\.tran 1n \{[^}]*\} 0 1u uic$", ".tran 1n {t_edge+100u} 0 1u uic", body)
+        if found != 1:
+            fail("benches/zero_detect.sp: no '.tran 1n ... 0 1u uic' line to extend")
+    name = f"converter_{vi * 1e3:.0f}mv"
+    spice_run.simulate(folder, name, deck(f"converter, one cycle at {vi:g} V", head, netlist, body))
     try:
         data = waves.load(str(folder / "waves.txt"))
     except waves.WaveError as err:
         fail(str(err))
+    (folder / "waves.txt").rename(folder / f"{name}_waves.txt")
     rises = waves.crossings(data["t"], data["lsmon"], vdd / 2, "rise")
     falls = waves.crossings(data["t"], data["lsmon"], vdd / 2, "fall")
     if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
-        fail(f"converter: {len(rises)} LSMON rises and {len(falls)} falls, not one low-side pulse")
-    return {"ip": float(data["il"].max()), "t_on": float(falls[0] - rises[0])}
+        fail(f"{name}: {len(rises)} LSMON rises and {len(falls)} falls, not one low-side pulse")
+    cycle = {"ip": float(data["il"].max()), "t_on": float(falls[0] - rises[0])}
+    if to_next_edge:
+        ends = waves.crossings(data["t"], data["act"], vdd / 2, "fall")
+        if len(ends) != 1:
+            fail(f"{name}: act fell {len(ends)} times, not once")
+        cycle["i_idle"] = waves.average(data["t"], data["imac"], ends[0], data["t"][-1])
+    return cycle
 
 
 def main():
@@ -331,8 +393,11 @@ def main():
 
     try:
         found, details = parameters(folder, head, netlist, vdd)
+        # the transistor cycles to compare with, the first one run on to the next edge for the idle current
+        cycles = {vi: transistor_cycle(folder, head, netlist, vdd, vi, vi == VI) for vi in (VI, VI_LOW)}
     except spice_run.RunError as err:
         fail(str(err))
+    found["i_idle"] = cycles[VI]["i_idle"]
     parameter_file = folder / "params.txt"
     parameter_file.write_text(f"# model parameters at {env['SIGNOFF_CORNER']}, from the block runs in this folder\n"
                               + "".join(f"{name} {number:.6e}\n" for name, number in found.items()))
@@ -350,15 +415,12 @@ def main():
         print(f"model_{name} = {number:.6g}")
     (folder / "sweep.txt").write_text("# code vi_v t_on_us i_peak_ma i_off_ma eta_pct e_in_nj\n" + "\n".join(sweep) + "\n")
 
-    try:
-        cycle = transistor_cycle(folder, head, netlist, vdd)
-    except spice_run.RunError as err:
-        fail(str(err))
-    print(f"transistor_ip_ma = {cycle['ip'] * 1e3:.4f}")
-    print(f"transistor_t_on_us = {cycle['t_on'] * 1e6:.4f}")
-    print(f"ip_err_pct = {(model['ip_ma'] / (cycle['ip'] * 1e3) - 1) * 100:.3f}")
+    for vi, suffix, model_ip in ((VI, "", model["ip_ma"]), (VI_LOW, "_50mv", model["ip50_ma"])):
+        cycle = cycles[vi]
+        print(f"transistor_ip{suffix}_ma = {cycle['ip'] * 1e3:.4f}")
+        print(f"transistor_t_on{suffix}_us = {cycle['t_on'] * 1e6:.4f}")
+        print(f"ip_err{suffix}_pct = {(model_ip / (cycle['ip'] * 1e3) - 1) * 100:.3f}")
     print(f"eta300_pct = {model['eta300_pct']:.3f}")
-
 
 if __name__ == "__main__":
     main()

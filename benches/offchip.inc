@@ -37,7 +37,12 @@ vsecond clk_second 0 pulse(0 {vdd*second} {t_edge+second_delay} 2n 2n {second_wi
 rclk clk_src clk 100
 
 * reference through 1 kohm
-vref vref_src 0 0.4
+* vref_late = 1 holds the reference at 0 V until vref_at and ramps it to 0.4 V over 10 us (the
+* power-up bench's late reference); its default leaves 0.4 V from the start, with no breakpoint
+* inside a run
+.param vref_late=0 vref_at=1
+vref vref_src vref_step 0.4
+vref_step vref_step 0 pwl(0 {-0.4*vref_late} {vref_at} {-0.4*vref_late} {vref_at+10u} 0)
 rref vref_src vref 1k
 
 * trim code from VO-level inverters

@@ -25,7 +25,7 @@ raz az_source az 100
 vreset_source reset_source 0 pwl(0 {vdd} 1.6u {vdd} 1.602u 0)
 rreset reset_source reset 100
 
-xbias en i_ls i_zd i_vi i_dly i_check vo 0 bias
+xbias 0 en i_ls i_zd i_vi i_dly i_check vo 0 bias
 xload_ls i_ls i_ls 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xload_zd i_zd i_zd 0 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
 xload_check i_check i_check 0 0 sg13_lv_nmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u

@@ -151,11 +151,44 @@ def peak_current(w, start):
     return float(np.max(np.abs(w["il"][window])))
 
 
+def whole_cycle(rec):
+    """One LS pulse, one HS pulse ending near zero current, one end of the cycle."""
+    if rec["ls_pulses"] != 1 or rec["ends"] != 1:
+        return False
+    return rec["hs_pulses"] == 1 and len(rec["i_off"]) == 1 and abs(rec["i_off"][0]) <= ZD_LIMIT
+
+
 def bad(rec):
-    """A period lacks one whole cycle: one LS pulse, one HS pulse ending near zero current, one end, charge gained."""
-    if rec["ls_pulses"] != 1 or rec["ends"] != 1 or rec["charge"] <= 0:
-        return True
-    return rec["hs_pulses"] != 1 or len(rec["i_off"]) != 1 or abs(rec["i_off"][0]) > ZD_LIMIT
+    """A period lacks one whole cycle, or gains no charge."""
+    return not whole_cycle(rec) or rec["charge"] <= 0
+
+
+LX_LIMIT = 0.4
+MIN_T_ON = 0.5e-6
+
+
+def all_turn_offs(w):
+    """i_L at every high-side turn-off of the run."""
+    return [float(np.interp(x, w["t"], w["il"])) for x in logic_edges(w, "hsg", "rise")]
+
+
+def one_cycle_after(w, start, put):
+    """Exactly one whole cycle after start: one LS pulse of at least 0.5 us, one HS pulse
+    ending within 3 mA of zero, one end of act; the cycle's figures are printed."""
+    after = lambda name, edge: [x for x in logic_edges(w, name, edge) if x > start]
+    pulses = lambda starts, stops: [(a, min([b for b in stops if b > a], default=np.nan)) for a in starts]
+    ls = pulses(after("lsmon", "rise"), after("lsmon", "fall"))
+    hs = pulses(after("hsg", "fall"), after("hsg", "rise"))
+    ends = after("act", "fall")
+    t_on = [b - a for a, b in ls if np.isfinite(b)]
+    i_off = [float(np.interp(b, w["t"], w["il"])) for _, b in hs if np.isfinite(b)]
+    for x in t_on:
+        put("t_on_us", x * 1e6)
+    for x in i_off:
+        put("i_off_ma", x * 1e3)
+    put("cycle_ends", len(ends))
+    return (len(ls) == 1 and len(t_on) == 1 and t_on[0] >= MIN_T_ON and len(hs) == 1
+            and len(i_off) == 1 and abs(i_off[0]) <= ZD_LIMIT and len(ends) == 1)
 
 
 def report(bench, w):
@@ -198,15 +231,29 @@ def report(bench, w):
             raise WaveError("fewer than two whole periods")
         put("bad_periods", sum(bad(r) for r in whole))
     elif bench == "powerup":
-        before = w["t"] < recs[0]["edge"]
+        edge = recs[0]["edge"]
+        before = w["t"] < edge
         peak = float(np.max(np.abs(w["il"][before])))
         put("pre_edge_peak_ma", peak * 1e3)
-        put("pre_edge_charge_nc", 1e9 * integral(w["t"], w["ist"], w["t"][0], recs[0]["edge"]))
+        put("pre_edge_charge_nc", 1e9 * integral(w["t"], w["ist"], w["t"][0], edge))
         put("act_at_start_v", float(w["act"][0]))
-        first = recs[0]
-        cycle_broken = first["ls_pulses"] != 1 or first["ends"] != 1
-        put("bad_after_edge", int(cycle_broken))
-        put("bad", int(cycle_broken or peak > 1e-3))
+        # the upset state ends on its own: act low at the edge, or its first fall after it
+        act_high = float(np.interp(edge, w["t"], w["act"] - w["vo"] / 2)) > 0
+        falls = [x for x in logic_edges(w, "act", "fall") if x >= edge]
+        if act_high and not falls:
+            put("upset_end_us", -1.0)
+            broken = True
+        else:
+            start = falls[0] if act_high else edge
+            put("upset_end_us", (start - edge) * 1e6 if act_high else 0.0)
+            broken = not one_cycle_after(w, start, put)
+        offs = all_turn_offs(w)
+        put("worst_i_off_ma", 1e3 * max(offs, key=abs) if offs else 0.0)
+        lx_over = float(np.max(w["lx"] - w["vo"]))
+        put("run_lx_over_v", lx_over)
+        harmful = any(abs(x) > ZD_LIMIT for x in offs) or lx_over > LX_LIMIT
+        put("bad_after_edge", int(broken or harmful))
+        put("bad", int(broken or harmful or peak > CONDUCTION))
     elif bench == "zero_detect":
         if not recs[0]["i_off"]:
             raise WaveError("the high side never turned off")
@@ -228,22 +275,19 @@ def report(bench, w):
         if len(edges) != 2:
             raise WaveError(f"{len(edges)} CLK edges, expected two")
         second = edges[1]
-        after = lambda edge, name: [x for x in logic_edges(w, name, edge) if x > second]
-        # a pulse counts from its start after the second edge to its first end: the cut one does not
-        pulses = lambda starts, stops: [(a, min([b for b in stops if b > a], default=np.nan)) for a in starts]
-        ls = pulses(after("rise", "lsmon"), after("fall", "lsmon"))
-        hs = pulses(after("fall", "hsg"), after("rise", "hsg"))
-        ends = after("fall", "act")
-        t_on = [b - a for a, b in ls if np.isfinite(b)]
-        i_off = [float(np.interp(b, w["t"], w["il"])) for _, b in hs if np.isfinite(b)]
-        for x in t_on:
-            put("t_on_us", x * 1e6)
-        for x in i_off:
-            put("i_off_ma", x * 1e3)
-        # one whole cycle after the second edge: no runt, zero detection ends it
-        whole = (len(ls) == 1 and len(t_on) == 1 and t_on[0] >= 0.5e-6 and len(hs) == 1
-                 and len(i_off) == 1 and abs(i_off[0]) <= ZD_LIMIT and len(ends) == 1)
-        put("bad", int(not whole))
+        # the held request starts its cycle after the interrupted cycle ends
+        ends = [x for x in logic_edges(w, "act", "fall") if x > second]
+        put("first_end_us", (ends[0] - edges[0]) * 1e6 if ends else -1.0)
+        offs = all_turn_offs(w)
+        put("worst_i_off_ma", 1e3 * max(offs, key=abs) if offs else 0.0)
+        # every low side of the run whole: no runt
+        ons, stops = logic_edges(w, "lsmon", "rise"), logic_edges(w, "lsmon", "fall")
+        t_ls = [min([b for b in stops if b > a], default=np.nan) - a for a in ons]
+        put("shortest_t_on_us", 1e6 * min(t_ls) if t_ls else -1.0)
+        whole = (bool(ends) and one_cycle_after(w, ends[0], put) and len(ons) == 2
+                 and all(np.isfinite(x) and x >= MIN_T_ON for x in t_ls))
+        harmful = any(abs(x) > ZD_LIMIT for x in offs) or recs[0]["lx_over"] > LX_LIMIT
+        put("bad", int(not whole or harmful))
     elif bench in ("idle_vi0", "net_10mv"):
         # low V_I: the draw over whole periods, and no period that conducts at a loss
         if len(whole) < 2:
@@ -270,6 +314,31 @@ def report(bench, w):
         put("bad_after", sum(bad(r) for r in after))
         broken = len(after) < 2 or any(bad(r) for r in after) or peak > CONDUCTION or draw > PRE_DRAW_LIMIT
         put("bad", int(broken))
+    elif bench == "timeout":
+        # one cycle whose low side the maximum on-time ends, closed by the high side and zero detection
+        r = recs[0]
+        limits = [x for x in logic_edges(w, "limit", "rise") if x >= r["edge"]]
+        ls_end = [x for x in logic_edges(w, "lsmon", "fall") if x >= r["edge"]]
+        timed_out = bool(limits and ls_end and limits[0] <= ls_end[0])
+        put("timed_out", int(timed_out))
+        # the net charge is printed (p1_charge_nc), not judged: near the V_I check's threshold a cycle
+        # may cost more than it brings
+        put("bad", int(not whole_cycle(r) or not timed_out))
+    elif bench == "brownout":
+        # one cycle at a fixed V_O just above the level reset's falling trip: the reset stays
+        # released, one LS pulse, the high side off within ZD_LIMIT, LX at most 0.4 V over V_O
+        # the reset's internal nodes start from estimated .ic values: it is judged from 0.5 us
+        # before the CLK edge, after they settle
+        r = recs[0]
+        judged = w["t"] >= r["edge"] - 0.5e-6
+        held = bool(np.any(w["reset"][judged] > w["vo"][judged] / 2))
+        put("reset_held", int(held))
+        put("ls_pulses", r["ls_pulses"])
+        if r["i_off"]:
+            put("i_off_ma", r["i_off"][0] * 1e3)
+        whole = (not held and r["ls_pulses"] == 1 and r["ends"] == 1 and len(r["i_off"]) == 1
+                 and abs(r["i_off"][0]) <= ZD_LIMIT and r["lx_over"] <= 0.4)
+        put("bad", int(not whole))
     elif bench == "idle":
         r = recs[0]
         if not r["whole"]:
@@ -283,11 +352,15 @@ def report(bench, w):
     return lines
 
 
+# benches that write one more vector after SIGNALS
+EXTRA_SIGNALS = {"slow_powerup": ["reset"], "timeout": ["limit"], "brownout": ["reset"]}
+
+
 def main(argv):
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        names = SIGNALS + ["reset"] if bench == "slow_powerup" else SIGNALS
+        names = SIGNALS + EXTRA_SIGNALS.get(bench, [])
         lines = report(bench, load(os.path.join(folder, "waves.txt"), names))
     except WaveError as err:
         print(f"waves: {err}", file=sys.stderr)

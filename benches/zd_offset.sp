@@ -8,7 +8,7 @@ ZD comparator residual offset after auto-zero, at its own operating point
 vvo vo 0 {vdd}
 vact_src act_in 0 pwl(0 0 50n 0 52n {vdd})
 ract act_in act 100
-xbias act i_ls i_zd i_vi i_dly i_check vo 0 bias
+xbias 0 act i_ls i_zd i_vi i_dly i_check vo 0 bias
 
 * the other bias outputs into their blocks' input diodes
 xload_ls i_ls i_ls 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u

@@ -1,4 +1,5 @@
-* sequencer: cycle one-shot, phase latches, power-on clear and cycle skip
+* sequencer: request latch, V_I check first, phase latches, power-on clear and the high side's
+* maximum time
 
 * minimum gates (0.5u n, 1u p: no static current, a few fF of load each)
 .subckt seq_inv a y vo vss
@@ -60,15 +61,16 @@ xn y a vss vss sg13_lv_nmos w=0.3u l={lslow} as=0.087p ad=0.087p ps=1.18u pd=1.1
 xp y a vo vo sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 .ends seq_slow
 
-.subckt sequencer clk tap done limit lsoff zout vi_low vo_low act run check ls_cmd hs_cmd damp cls_rst az_ls sel_ls az_zd th_zd vo vss
+.subckt sequencer clk tap done limit lsoff zout ready pass vo_low ibias act go run check ls_cmd hs_cmd damp cls_rst az_ls sel_ls az_zd th_zd vo vss
 
 * clock input
 xclk1 clk clkb vo vss seq_inv
 xclk2 clkb clki vo vss seq_inv
 
-* edge one-shot: rs lasts one starved delay after each rising edge and re-arms while CLK is low
+* edge one-shot: rs lasts one starved delay after each rising edge and re-arms while CLK is low;
+* it only sets the request latch
 xos1 clki os1 vo vss seq_slow lslow=12u
-* os1 discharge: 0.3u/6u n into 60 fF, about 15 ns at tt
+* os1 discharge: 0.3u/12u n into 60 fF, about 15 ns at tt
 xcos1 os1 vss cap_cmim w=6.3u l=6.3u
 xos2 os1 os2 vo vss seq_inv
 xos3 os2 os3 vo vss seq_inv
@@ -84,19 +86,61 @@ xpor2 pnode por1 vo vss seq_inv
 xpor3 por1 vo_low porb vo vss seq_nor2
 xpor4 porb por vo vss seq_inv
 
-* act: set by the edge, cleared by power-on, an accepted zero or a skip
-xact1 por clear actb act vo vss seq_nor3
-xact2 rs act actb vo vss seq_nor2
+* req: a request edge held until its cycle starts. Set by rs, cleared by power-on and by take,
+* which lasts about 45 ns from act's rise: three times rs, so the edge that starts a cycle is
+* never held for a second one. An edge inside that window joins the cycle it started.
+xreq1 por take reqb req vo vss seq_nor3
+xreq2 rs req reqb vo vss seq_nor2
+* fresh: high while act is low, falls about 45 ns after act rises (0.3u/20u n into 150 fF)
+xfr1 act fresh vo vss seq_slow lslow=20u
+xcfr fresh vss cap_cmim w=10u l=10u
+xtk1 act fresh takeb vo vss seq_nand2
+xtk2 takeb take vo vss seq_inv
+
+* idle: act has been low for about 190 ns (0.3u/40u n into 0.34 pF), so the delay line, the
+* bias start-up, the V_I check and the timers are reset before a held request starts a cycle
+xgap1 actb gapn vo vss seq_slow lslow=40u
+xcgap gapn vss cap_cmim w=15u l=15u
+xgap2 gapn idle vo vss seq_inv
+xsact1 req idle sactb vo vss seq_nand2
+xsact2 sactb sact vo vss seq_inv
+
+* act: the cycle, from the request through the check to its end. Set by a request while idle;
+* cleared by power-on, a failed check, an accepted zero or the high side's maximum time
+xact1 por endx actb act vo vss seq_nor3
+xact2 sact act actb vo vss seq_nor2
+xend1 failb zdaccb hsmaxb endx vo vss seq_nand3
+
+* check: act until go; the V_I check and the bias core run, nothing else
+xngo gol ngo vo vss seq_inv
+xck1 act ngo checkb vo vss seq_nand2
+xck2 checkb check vo vss seq_drv
+
+* ready is read about 6 ns late for a fail (0.3u/12u n into 24 fF), so that pass, valid with
+* ready, has settled; a pass is taken at once (pass is low whenever ready is)
+xrd1 ready rdn vo vss seq_slow lslow=12u
+xcrd rdn vss cap_cmim w=4u l=4u
+xrd2 rdn readyd vo vss seq_inv
+xpassb pass passb vo vss seq_inv
+xfail1 check readyd passb failb vo vss seq_nand3
+
+* go: V_I passed; starts phi1 (bias outputs, vi_conv, delay line, comparators). Cleared while act is low
+xgos1 check ready pass gosetb vo vss seq_nand3
+xgos2 gosetb goset vo vss seq_inv
+xgo1 actb por gob gol vo vss seq_nor3
+xgo2 goset gol gob vo vss seq_nor2
+xgo3 gol go vo vss seq_buf
 
 * seen: lsoff read low during the low side
-xseen1 rs por seenb seen vo vss seq_nor3
+xseen1 ngo por seenb seen vo vss seq_nor3
 xseen2 seenset seen seenb vo vss seq_nor2
 xseen3 lsph lsoffb seensetb vo vss seq_nand2
 xseen4 seensetb seenset vo vss seq_inv
 xlsoffb lsoff lsoffb vo vss seq_inv
 
-* lsend: an accepted lsoff or the maximum on-time ends the low side and starts the high side
-xlse1 rs por lsendb lsend vo vss seq_nor3
+* lsend: an accepted lsoff or the maximum on-time ends the low side and starts the high side;
+* cleared while go is low, so no state outside phi1 can start a high side
+xlse1 ngo por lsendb lsend vo vss seq_nor3
 xlse2 lsacc timeout lsend lsendb vo vss seq_nor3
 xlsa1 lsph seen lsoff lsaccb vo vss seq_nand3
 xlsa2 lsaccb lsacc vo vss seq_inv
@@ -104,37 +148,49 @@ xtmo1 lsph limit timeoutb vo vss seq_nand2
 xtmo2 timeoutb timeout vo vss seq_inv
 
 * phases
-xlsp1 act done lsendb lsphb vo vss seq_nand3
+xlsp1 gol done lsendb lsphb vo vss seq_nand3
 xlsp2 lsphb lsph vo vss seq_inv
-xhsp1 act lsend hsphb vo vss seq_nand2
-xhsp2 hsphb hsph vo vss seq_inv
+* act as well, so that the end of the cycle drops the high side two gates after act
+xhsp1 act gol lsend hsphb vo vss seq_nand3
+* hs drives only the high side's command: an extra gate load on it delays the high side's
+* turn-on after the low side's turn-off, and LX overshoots V_O (0.46 V at ss_cold with every
+* hsph load on one inverter); the blanking, threshold step and timer read hsph
+xhsp2 hsphb hs vo vss seq_inv
+xhsp3 hsphb hsph vo vss seq_inv
 
 * blanking: zd is read about 60 ns after the high side starts, at least 40 ns at every corner
 xbl1 hsph bnode vo vss seq_slow lslow=20u
 xcbl bnode vss cap_cmim w=12u l=12u
 xbl2 bnode bdone vo vss seq_inv
 xzo zout zoutb vo vss seq_inv
-xzd1 bdone zoutb rsb zdaccb vo vss seq_nand3
+xzd1 bdone zoutb hsph zdaccb vo vss seq_nand3
 
-* skip: V_I below the check's threshold between tap and done ends the cycle before the low side
-xdoneb done doneb vo vss seq_inv
-xskip1 tap doneb vi_low skipb vo vss seq_nand3
-xclear zdaccb skipb clear vo vss seq_nand2
-xchk1 act doneb checkb vo vss seq_nand2
-xchk2 checkb check vo vss seq_inv
+* maximum high-side time: a 1:1 copy of the delay line's bias current discharges 0.71 pF from
+* V_O, as the delay line's stage 1 does, so it tracks the phases over the corners: about 0.6 us
+* at tt against about 0.4 us for the longest normal high side. The ramp is precharged while the
+* high side is off.
+xhm_pre hramp hsph vo vo sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; refills 0.7 pF within a few ns
+xhm_start hramp hsph htail vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; switch, minimum L
+xhm_source htail ibias vss vss sg13_lv_nmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; 1:1 copy of the delay line's bias diode
+xhm_cap hramp vss cap_cmim w=21.8u l=21.8u ; 0.71 pF
+xhm_sn hsense hramp vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; long L: trip near the NMOS threshold
+xhm_sp hsense hramp vo vo sg13_lv_pmos w=0.3u l=2u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak: caps the crowbar on the slow ramp at a few uA
+xhm_out1 hsense hexpb vo vss seq_inv
+xhm_out2 hexpb hexp vo vss seq_inv
+xhm1 hsph hexp hsmaxb vo vss seq_nand2
 
 * commands to the power stage, held off by power-on clear
 xlc1 lsph porb lscb vo vss seq_nand2
 xlc2 lscb ls_cmd vo vss seq_inv
-xhc1 hsph porb hscb vo vss seq_nand2
+xhc1 hs porb hscb vo vss seq_nand2
 xhc2 hscb hs_cmd vo vss seq_inv
 
-* delay line runs from the end of the restart pulse
-xrun1 act rsb runb vo vss seq_nand2
+* delay line runs from go
+xrun1 gol runb vo vss seq_inv
 xrun2 runb run vo vss seq_drv
 
 * damping switch open from the low side on
-xdmp1 act done dampb vo vss seq_nand2
+xdmp1 gol done dampb vo vss seq_nand2
 xdmp2 dampb damp_i vo vss seq_inv
 xdmp3 damp_i damp vo vss seq_inv
 
@@ -143,15 +199,15 @@ xcr1 lsph cls_rst vo vss seq_inv
 
 * LS comparator: auto-zero in phi1a, plate to CLS one slow stage after the tap
 xtap1 tap tapb vo vss seq_inv
-xazl1 act tapb azlb vo vss seq_nand2
+xazl1 gol tapb azlb vo vss seq_nand2
 xazl2 azlb az_ls vo vss seq_drv
 xtd1 tap td1 vo vss seq_slow lslow=1u
 xtd2 td1 td2 vo vss seq_inv
-xsel1 act td2 sellb vo vss seq_nand2
+xsel1 gol td2 sellb vo vss seq_nand2
 xsel2 sellb sel_ls vo vss seq_drv
 
 * ZD comparator: auto-zero until the high side, threshold step one slow stage later
-xazz1 act lsendb azzb vo vss seq_nand2
+xazz1 gol lsendb azzb vo vss seq_nand2
 xazz2 azzb az_zd vo vss seq_drv
 xthd1 hsph thd1 vo vss seq_slow lslow=1u
 xthd2 thd1 thd2 vo vss seq_inv
@@ -159,8 +215,12 @@ xth1 thd2 th_zd vo vss seq_buf
 
 * wire loads
 Cw_act act vss 5f
+Cw_gol gol vss 8f
+Cw_req req vss 3f
 Cw_lsend lsend vss 5f
-Cw_rs rs vss 5f
-Cw_hsph hsph vss 5f
-Cw_clear clear vss 3f
+Cw_rs rs vss 3f
+Cw_hsph hsph vss 8f
+Cw_hs hs vss 2f
+Cw_endx endx vss 3f
+Cw_hramp hramp vss 5f
 .ends sequencer

@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reading it against the requirements, one reviewer
 hunting ordinary operation, one limits and mode changes, one budgets. A second reading of the plan
 added three more cases (S1 to S3). Each case below held for the plan and was fixed in it; the last
-column names the bench or run of the project that covers it. G6 and H5 come from the review of the
-built specification and of its revisions, and concern CI's run time; that review's other findings
-are not in this table yet. What each run showed at each corner is in the project's Review status.
+column names the bench or run of the project that covers it. F1 to F7 come from the review of the
+first landing, G1 to G7 from the review of the built specification and H1 to H5 from the review of
+its revisions. What each run showed at each corner is in the project's Review status.
 
 .. list-table::
    :header-rows: 1
@@ -96,6 +96,42 @@ are not in this table yet. What each run showed at each corner is in the project
      - medium
      - The idle current is averaged from act falling to the next CLK edge.
      - idle; the unit test of the idle window
+   * - F1
+     - At V_I = 0 act stays high and the low side stays on: 60 uA from V_O without a break.
+     - high
+     - A maximum on-time ends the low side (the delay line's fourth stage), and the V_I check skips
+       the cycle below about 17 mV.
+     - idle_vi0 and net_10mv (tt), max_on_time (every corner)
+   * - F2
+     - vi_conv's offset of 7.3 mV sigma moves the trimmed I_P by tens of percent at 30 to 50 mV.
+     - high
+     - vi_conv auto-zeroes in phi1 onto its own hold capacitors.
+     - vi_offset (30 samples at tt), vi_az_loop_pm (every corner), trim's found codes
+   * - F3
+     - The cycle check passed a period whose high side never turned on or turned off at 10 mA.
+     - high
+     - A bad period also lacks exactly one high-side pulse ending within 3 mA of zero.
+     - boost_cycles, efficiency_cycles, cycles_50mv, short_clk; the unit test on a stuck high side
+   * - F4
+     - The power-on clear follows only a supply step, so latches come up at random on a slow ramp.
+     - medium
+     - A level reset of V_O holds act and both switches off below its trip.
+     - slow_powerup
+   * - F5
+     - LX overshoots V_O by 0.67 V in the dead time, beyond the thin-oxide devices' class.
+     - medium
+     - LX itself pulls the high side's gate down as it rises (break-before-make sensed on LX).
+     - lx_overshoot (every corner)
+   * - F6
+     - I_P moves with V_I (information).
+     - low
+     - None needed in the macro: the model reproduces it and the datasheet shows it.
+     - model_ip; the datasheet's I_P curve
+   * - F7
+     - Two documentation folders.
+     - low
+     - One folder, doc/.
+     - none (a layout of the repository)
    * - G6
      - CI cannot finish on a 2-core machine: 338 CPU-minutes in the review's clean-clone run, and
        that run pinned to two cores was stopped at 125 minutes with a third of the rows still to run.
@@ -104,6 +140,76 @@ are not in this table yet. What each run showed at each corner is in the project
        instead of the efficiency bench; the trim's measuring run ends after one cycle; the cycles
        bench runs two periods; vi_conv's offset bench takes 10 ns steps.
      - the run-time table in the README, from a clean-clone CI run pinned to two cores
+   * - G1
+     - At zero input every CLK edge runs a whole phi1 (about 74 uA for 1.66 us) before the V_I
+       check skips the cycle: 1.24 uA from V_O at tt, 2.5 times the specification's idle limit.
+     - high
+     - A request edge first runs the V_I check with only the bias core and its check output;
+       phi1 (the other bias outputs, vi_conv, both comparators, the delay line) starts only when
+       V_I passes.
+     - idle_vi0 (tt, limit 0.5 uA; ss_cold and ff_hot recorded in the Review status)
+   * - G2
+     - The level reset trips anywhere from 0.52 to 1.0 V over the corners, and no bench lets V_O
+       fall.
+     - high
+     - A reset referenced to V_REF: released only when a threshold detector has released, 3/7 of
+       V_O exceeds V_REF and V_REF is above a minimum; hysteresis below the release.
+     - vo_reset_ramp (trips, V_REF late or absent, every corner), slow_powerup (every corner, and a
+       case with V_REF late), brownout (every corner), the sag target (tt, recorded)
+   * - G3
+     - A request edge during conduction cut the high side at 21.2 mA and the low side at 10.5 mA,
+       dumping the inductor into the body diode.
+     - high
+     - No edge ends a low or a high side: an edge while act is high is held and starts a whole
+       cycle when act falls; a maximum high-side time ends a high side that zero detection does
+       not.
+     - second_edge (edges in phi1, 0.1 and 0.5 us into the low side, in the high side: every
+       high-side turn-off within 3 mA and LX - V_O <= 0.4 V), upset_restart
+   * - G4
+     - The model's agreement was checked at the point where it was fitted.
+     - medium
+     - The timer is fitted at 100 and 300 mV (and code 0 at 300 mV for C_LS's load); the model has
+       the maximum on-time, the maximum high-side time and the V_I check, and its idle current is
+       the macro's after a cycle.
+     - model_ip (200 mV), model_ip_50mv (50 mV), every corner
+   * - G5
+     - A cycle that the maximum on-time ends had never run in the converter; one such run stopped
+       the simulator at ff_hot.
+     - medium
+     - The simulator, not the circuit: the bench holds the step to 0.2 us (Design failures,
+       "Safe in every state").
+     - timeout_cycle (20 mV, code 63, every corner)
+   * - G7
+     - ff_hot is the thin corner: eta_100mv 62.8% against 55%, 2.3 uA of idle draw.
+     - information
+     - None in this landing: the power stage's redesign for ff_hot is the next landing's.
+     - idle (recorded at ff_hot), eta_100mv, eta_300mv_model
+   * - H1
+     - A held request with no restart leaves a high side that started near zero current with no
+       exit, draining the storage.
+     - high
+     - The maximum high-side time; every latch state ends by the timeouts.
+     - second_edge (0.1 and 0.5 us into the low side), upset_restart and powerup_clear (states with
+       the high side on at zero current)
+   * - H2
+     - A short V_I check passes V_I = 0, because the disabled check reads "pass".
+     - high
+     - vi_check reads "skip" while disabled and until a window timed by its own bias copy has
+       passed; the bias enables its outputs one group at a time.
+     - vi_check_zero and vi_check_10mv (every corner), vi_check_ready, vi_check_charge, idle_vi0
+   * - H3
+     - A reset referenced to V_REF alone trips wherever V_REF is, and a V_REF that falls with V_O
+       never resets.
+     - high
+     - The V_REF-referenced trip is gated by a threshold detector and a V_REF minimum; any
+       unpowered input holds the reset.
+     - vo_reset_ramp (V_REF late, V_REF absent), slow_powerup with V_REF late, brownout
+   * - H4
+     - Strap resistance is as large as the switch, and a capacitance-only extraction hides it.
+     - high
+     - None in this landing: the power stage is drawn in the next one, with its metal resistance
+       computed and placed in the netlist.
+     - none yet (signoff/pending)
    * - H5
      - The rows of the next landings cost more than CI can carry without a budget for each bench.
      - high

@@ -1,8 +1,10 @@
 // Real-number model of one switching cycle of the boost converter.
-// The timer gives T_ON = C_LS(code)*V_REF/(g*(V_I + V_os)) plus the low side's turn-off delay. The
-// inductor current then rises with its resistive droop, falls through the high side until the
-// zero-detect comparator trips on LX - V_O = i*R_HS, and the energies of the period give the
-// efficiency as the converter benches define it.
+// A request first runs the V_I check: below its threshold the cycle ends there. Otherwise the timer
+// gives T_ON = C_LS(code)*V_REF/(g*(V_I + V_os)) plus the low side's turn-off delay, cut at the
+// maximum on-time. The inductor current then rises with its resistive droop, falls through the
+// high side until the zero-detect comparator trips on LX - V_O = i*R_HS (or the maximum high-side
+// time ends it), and the energies of the period give the efficiency as the converter benches
+// define it.
 
 `timescale 1ns / 1ps
 
@@ -29,6 +31,12 @@ package boost_model;
         real r_inductor = 0.1;
         real r_generator = 3.0;
         real inductance = 10e-6;
+
+        // timeouts and the V_I check
+        real t_max_on = 12e-6;         // the delay line's maximum on-time, from the low side's start
+        real t_max_hs = 0.6e-6;        // the maximum high-side time
+        real vi_threshold = 17e-3;     // the V_I check passes above this V_I
+        real q_check = 8e-12;          // charge from V_O of one V_I check (C)
 
         // controller draw from V_O
         real t_phi1 = 1.5e-6;
@@ -85,6 +93,10 @@ package boost_model;
                 "r_inductor":   r_inductor = value;
                 "r_generator":  r_generator = value;
                 "inductance":   inductance = value;
+                "t_max_on":     t_max_on = value;
+                "t_max_hs":     t_max_hs = value;
+                "vi_threshold": vi_threshold = value;
+                "q_check":      q_check = value;
                 "t_phi1":       t_phi1 = value;
                 "i_phi1":       i_phi1 = value;
                 "i_low_side":   i_low_side = value;
@@ -110,6 +122,9 @@ package boost_model;
         real e_controller;  // drawn from V_O over the whole period
         real eta;
         real v_generator;   // the generator's open-circuit voltage that holds this V_I
+        bit skipped;        // the V_I check ended the cycle
+        bit timed_out;      // the maximum on-time ended the low side
+        bit hs_timed_out;   // the maximum high-side time ended the high side
     endclass
 
     class boost_cycle;
@@ -127,8 +142,15 @@ package boost_model;
             return c;
         endfunction
 
-        function real t_on(real vi, int code);
+        // the timer's on-time; at V_I + V_os <= 0 it never trips
+        function real t_timer(real vi, int code);
+            if (vi + p.vi_offset <= 0.0) return 1.0;
             return c_ls(code) * p.vref / (p.g * (vi + p.vi_offset)) + p.ls_delay;
+        endfunction
+
+        function real t_on(real vi, int code);
+            real t = t_timer(vi, code);
+            return t < p.t_max_on ? t : p.t_max_on;
         endfunction
 
         // T_ON in count clock periods, as the trim logic counts it
@@ -143,8 +165,18 @@ package boost_model;
             real t_trip;
             bit tripped = 0;
 
+            // the V_I check: a skipped request costs the check and idle for the period
+            r.skipped = vi <= p.vi_threshold;
+            if (r.skipped) begin
+                r.e_controller = p.vo * (p.q_check + p.i_idle * p.period);
+                r.eta = 0.0;
+                r.v_generator = vi;
+                return r;
+            end
+
             // low side: L di/dt = V_I - i*(R_LS + R_L)
             r.t_on = t_on(vi, code);
+            r.timed_out = t_timer(vi, code) > p.t_max_on;
             r.e_in = 0.0;
             while (t < r.t_on) begin
                 r.e_in += vi * i * step;
@@ -156,7 +188,7 @@ package boost_model;
             // high side: L di/dt = V_I - V_O - i*(R_HS + R_L), until the comparator's trip plus its delay
             r.e_out = 0.0;
             t = 0.0;
-            while (!tripped || t < t_trip + p.zd_delay) begin
+            while ((!tripped || t < t_trip + p.zd_delay) && t < p.t_max_hs) begin
                 if (!tripped && i * p.r_hs < p.zd_threshold) begin
                     tripped = 1;
                     t_trip = t;
@@ -168,10 +200,12 @@ package boost_model;
             end
             r.t_high_side = t;
             r.i_off = i;
+            r.hs_timed_out = !tripped || t < t_trip + p.zd_delay;
 
             // controller: each phase's draw, the gates, and idle for the rest of the period
-            r.e_controller = p.vo * (p.i_phi1 * p.t_phi1 + p.i_low_side * r.t_on + p.i_high_side * r.t_high_side
-                                     + p.q_gate + p.i_idle * (p.period - p.t_phi1 - r.t_on - r.t_high_side));
+            r.e_controller = p.vo * (p.q_check + p.i_phi1 * p.t_phi1 + p.i_low_side * r.t_on
+                                     + p.i_high_side * r.t_high_side + p.q_gate
+                                     + p.i_idle * (p.period - p.t_phi1 - r.t_on - r.t_high_side));
             r.eta = (r.e_out - r.e_controller) / r.e_in;
 
             r.v_generator = vi + p.r_generator * (r.e_in / vi) / p.period;

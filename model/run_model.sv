@@ -1,4 +1,4 @@
-// The cycle model at one corner: figures at the benches' points, then the sweep from 20 to 300 mV
+// The cycle model at one corner: figures at the comparison points (200 and 50 mV), then the sweep from 20 to 300 mV
 // at the untrimmed code and at the code the trim search finds.
 
 `timescale 1ns / 1ps
@@ -39,6 +39,12 @@ module run_model;
         figure("t_high_side_us", r.t_high_side * 1e6);
         figure("e_in_nj", r.e_in * 1e9);
         figure("e_controller_nj", r.e_controller * 1e9);
+
+        // the second comparison point: V_I 50 mV at the untrimmed code
+        r = converter.run(0.05, UNTRIMMED_CODE);
+        figure("ip50_ma", r.i_peak * 1e3);
+        figure("t_on50_us", r.t_on * 1e6);
+        r = converter.run(0.2, UNTRIMMED_CODE);
 
         // efficiency at the untrimmed code, as the efficiency and boost benches run it
         figure("eta20_pct", converter.run(0.02, UNTRIMMED_CODE).eta * 100);

@@ -15,7 +15,7 @@ SWEEP_LINE = "sweep 32 0.2000 1.3 26.1 0.3 86.7 4.15"
 
 
 def model_output(sweep_lines=58, drop=None):
-    figures = {"t_on_us": 1.33, "ip_ma": 26.1, "eta300_pct": 89.0, "trim_code": 25, "trim_ip_ma": 24.6}
+    figures = {"t_on_us": 1.33, "ip_ma": 26.1, "ip50_ma": 24.3, "eta300_pct": 89.0, "trim_code": 25, "trim_ip_ma": 24.6}
     lines = [f"{name} = {number}" for name, number in figures.items() if name != drop]
     return "\n".join(lines + ["sweep code vi_v t_on_us i_peak_ma i_off_ma eta_pct e_in_nj"] + [SWEEP_LINE] * sweep_lines)
 
@@ -95,6 +95,26 @@ def test_model_droop_lowers_the_peak(model_binary, tmp_path):
     droop = 1 - 0.3 * t_on / (2 * 10e-6)
     assert model.read_model_output(lossy)[0]["ip_ma"] == pytest.approx(
         model.read_model_output(lossless)[0]["ip_ma"] * droop, rel=2e-3)
+
+
+def test_timer_fit_recovers_g_offset_and_load():
+    g, offset, c_load, c_code, c_zero = 12.8e-6, 0.7e-3, 0.12e-12, 8.3e-12, 5.8e-12
+    charge = lambda c, vi: (c + c_load) * model.VREF / (g * (vi + offset))
+    fitted = model.timer_fit(c_code, c_zero, charge(c_code, 0.1), charge(c_code, 0.3), charge(c_zero, 0.3))
+    assert fitted == pytest.approx((g, offset, c_load), rel=1e-9)
+
+
+def test_model_timeouts_and_check(model_binary, tmp_path):
+    base = "c_fixed 6e-12\nc_load 0\nc_bit5 2e-12\ng 10e-6\nvi_offset 0\nls_delay 0\n"
+    # the maximum on-time cuts the 1.6 us on-time
+    figures, _ = model.read_model_output(run(model_binary, tmp_path, base + "t_max_on 0.5e-6\n")[1])
+    assert figures["t_on_us"] == pytest.approx(0.5, rel=1e-3)
+    # a maximum high-side time shorter than the fall to zero leaves current at the turn-off
+    figures, _ = model.read_model_output(run(model_binary, tmp_path, base + "t_max_hs 0.1e-6\n")[1])
+    assert figures["i_off_ma"] > 20
+    # a V_I check threshold above 200 mV skips the cycle: no current
+    figures, _ = model.read_model_output(run(model_binary, tmp_path, base + "vi_threshold 0.25\n")[1])
+    assert figures["ip_ma"] == 0 and figures["ip50_ma"] == 0
 
 
 def test_model_unknown_parameter_fails(model_binary, tmp_path):

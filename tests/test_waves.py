@@ -203,30 +203,47 @@ def test_main_exits_nonzero_without_waves(tmp_path, monkeypatch):
     assert waves.main(["waves.py", "boost"]) == 1
 
 
-def restarted():
-    """A request edge 0.8 us before the converter's own edge, whose cycle then runs whole."""
+def held(second=3.0e-6, gap=0.2e-6):
+    """A second request edge in the first cycle's low side, held: a second whole cycle starts gap after
+    the first one ends."""
     w = converter(n_periods=1)
-    w["clk"] += square(w["t"], 0.2e-6, 0.3e-6)
+    t = w["t"]
+    first = {name: w[name].copy() for name in waves.SIGNALS}
+    shift = (1e-6 + 1.5e-6 + 1.25e-6 + 0.25e-6 + gap) - 1e-6
+    moved = lambda name: np.interp(t - shift, t, first[name], left=0.0, right=0.0)
+    for name in ("lsmon", "act", "done", "hs_on", "zout", "blank", "il", "ist"):
+        w[name] = w[name] + moved(name)
+    w["hsg"] = w["hsg"] - (VDD - np.interp(t - shift, t, first["hsg"], left=VDD, right=VDD))
+    w["lx"] = np.where(moved("lx") > 1.0, VDD, w["lx"])
+    # 0.3 us CLK pulses, as the bench gives them
+    w["clk"] = square(t, 1e-6, 0.3e-6) + square(t, second, 0.3e-6)
     return w
 
 
-def test_second_edge_with_one_whole_cycle_is_good():
-    lines = waves.report("second_edge", restarted())
+def test_second_edge_held_request_gives_one_whole_cycle():
+    lines = waves.report("second_edge", held())
     assert figure(lines, "bad") == 0
-    assert figure(lines, "t_on_us") == pytest.approx(1.25, rel=0.01)
+    assert figure(lines, "shortest_t_on_us") == pytest.approx(1.25, rel=0.01)
 
 
 def test_second_edge_followed_by_a_runt_is_bad():
-    w = restarted()
-    # a 0.3 us low-side pulse ahead of the whole one
-    w["lsmon"] += square(w["t"], 1.1e-6, 0.3e-6)
+    w = held()
+    # a 0.3 us low-side pulse between the two cycles
+    w["lsmon"] += square(w["t"], 4.05e-6, 0.1e-6)
     assert figure(waves.report("second_edge", w), "bad") == 1
 
 
 def test_second_edge_with_high_side_ending_early_is_bad():
-    w = restarted()
+    w = held()
+    # the first cycle's high side cut 100 ns early, at about 10 mA
     hs_end = 1e-6 + 1.5e-6 + 1.25e-6 + 0.25e-6
     w["hsg"][(w["t"] >= hs_end - 100e-9) & (w["t"] < hs_end)] = VDD
+    assert figure(waves.report("second_edge", w), "bad") == 1
+
+
+def test_second_edge_without_the_held_cycle_is_bad():
+    w = converter(n_periods=1)
+    w["clk"] = square(w["t"], 1e-6, 0.3e-6) + square(w["t"], 3.0e-6, 0.3e-6)
     assert figure(waves.report("second_edge", w), "bad") == 1
 
 
@@ -284,15 +301,6 @@ def test_low_vi_benches_need_two_whole_periods():
     for bench in ("idle_vi0", "net_10mv"):
         with pytest.raises(waves.WaveError):
             waves.report(bench, skipped(n_periods=1))
-
-
-def test_second_edge_ignores_the_cut_pulse():
-    w = restarted()
-    # the second edge cuts a low-side pulse that started 0.3 us before it
-    w["lsmon"] += square(w["t"], 0.7e-6, 0.32e-6)
-    lines = waves.report("second_edge", w)
-    assert figure(lines, "bad") == 0
-    assert figure(lines, "t_on_us") == pytest.approx(1.25, rel=0.01)
 
 
 def ramped(release=150e-6, n_periods=4):
@@ -367,3 +375,29 @@ def test_logic_is_read_against_the_supply_as_it_ramps():
 def test_one_whole_period_is_too_few(bench):
     with pytest.raises(waves.WaveError):
         waves.report(bench, converter(n_periods=1))
+
+def timed_out(limit_at=None):
+    """One cycle whose low side ends at 3.75 us; the maximum on-time's output rises at limit_at."""
+    w = converter(n_periods=1)
+    w["limit"] = np.zeros_like(w["t"]) if limit_at is None else square(w["t"], limit_at, 1e-6)
+    return w
+
+
+def test_timeout_cycle_ended_by_the_limit_is_good():
+    lines = waves.report("timeout", timed_out(limit_at=3.74e-6))
+    assert figure(lines, "timed_out") == 1 and figure(lines, "bad") == 0
+
+
+def test_timeout_cycle_ended_by_the_timer_is_bad():
+    # the limit rises after the low side has ended: the timer, not the timeout, ended it
+    assert figure(waves.report("timeout", timed_out(limit_at=4.0e-6)), "bad") == 1
+    assert figure(waves.report("timeout", timed_out()), "bad") == 1
+
+
+def test_timeout_cycle_judges_the_turn_off_but_not_the_charge():
+    w = timed_out(limit_at=3.74e-6)
+    w["ist"] -= 50e-6
+    assert figure(waves.report("timeout", w), "bad") == 0
+    hs_end = 1e-6 + 1.5e-6 + 1.25e-6 + 0.25e-6
+    w["hsg"][(w["t"] >= hs_end - 100e-9) & (w["t"] < hs_end)] = VDD
+    assert figure(waves.report("timeout", w), "bad") == 1

@@ -9,19 +9,20 @@ I_P = C_LS*V_REF/(g*L) is 25 mA whatever V_I and V_O are. The high side then pas
 the storage until a zero-detect comparator sees the inductor current reach zero. C_LS is trimmed at
 test by the trim_ctl logic, which counts T_ON in 100 MHz cycles and binary-searches a 6-bit code.
 
-vi_conv and both comparators are auto-zeroed in phi1, while the converter is idle. A V_I check
-skips the cycle before the low side when V_I is below its threshold (16.6 mV at tt in a DC sweep
-of the cell alone, schematic), so the macro stays idle at zero input, and a maximum on-time ends a
-low side that the timer does not (10.1 to 16.7 us over the three corners, on_time bench). A
-level-sensing reset holds act, the low side and the high side off on a slow power-up until V_O
-passes its threshold (0.81 V at tt in the slow_powerup bench; 0.52 to 1.0 V over the corners in
-ramp runs of the reset cell alone, schematic). The timer core (cls_array, vi_conv, cmp_az) is drawn
-from the kit's device cells, and every row simulates those three cells from their extracted
-layouts.
+Each request first runs a V_I check with only the bias core and the check's own current on; phi1
+starts only when V_I is above the check's threshold (16.7 mV at tt, DC sweep of the cell, schematic),
+so at zero input the macro draws about 0.2 uA. vi_conv and both comparators are auto-zeroed in
+phi1, while the converter is idle. A maximum on-time ends a low side that the timer does not (10.1
+to 16.8 us over the three corners), and a maximum high-side time a high side that zero detection
+does not. A CLK edge during a cycle never ends a low or a high side: it is held, and its cycle
+follows the running one. A level reset referenced to V_REF holds the converter off until V_O rises
+through 1.01 to 1.07 V (over the corners, reset cell alone, schematic) with V_REF valid, and resets
+it as V_O falls through 0.93 to 0.97 V. The timer core (cls_array, vi_conv, cmp_az) is drawn from
+the kit's device cells, and every row simulates those three cells from their extracted layouts.
 
 A real-number SystemVerilog model of one cycle (model/boost_cycle.sv, run in Verilator) takes its
-parameters from block simulations at each corner and is held against one transistor cycle; it
-gives the efficiency sweep from 20 to 300 mV. trim_ctl has a self-checking bench around the model,
+parameters from block simulations at each corner, with its timer fitted at 100 and 300 mV, and is
+held against transistor cycles at 200 and 50 mV; it gives the efficiency sweep from 20 to 300 mV. trim_ctl has a self-checking bench around the model,
 a reset test in Icarus, and goes through the kit's stock OpenROAD flow. doc/datasheet.md is the
 macro's datasheet, with the tester procedure for the trim.
 
@@ -32,10 +33,10 @@ macro's datasheet, with the tester procedure for the trim.
                                     |          |    LS NMOS, HS PMOS, tapered drivers, LX-sensed HS turn-on
    VO (storage 1 mF) ---------------+          |        ^ ls_cmd  ^ hs_cmd  ^ damp
    CLK --edge--> [sequencer] ------------------+--------+---------+
-          ^ vo_low ^ tap, done, limit ^ lsoff  ^ zout   ^ vi_low
+          ^ vo_low ^ tap, done, limit ^ lsoff  ^ zout   ^ ready, pass
      [vo_reset]  [dly]        [cmp_az LS]  [cmp_az ZD] <- VO, LX, threshold step
-                  ^ bias       ^ CLS vs VREF           [vi_check] <- VI
-                 [bias] --> currents to dly, both cmp_az, vi_conv, vi_check
+      ^ VO, VREF  ^ bias       ^ CLS vs VREF           [vi_check] <- VI
+                 [bias] --> check: i_check only; go: currents to dly, both cmp_az, vi_conv
                  [vi_conv] -- g*V_I --> CLS = [cls_array] <- TRIM[5:0] <- trim_ctl (SV)
                                                    LSMON (LS gate copy) ------^
 ```

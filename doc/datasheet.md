@@ -19,31 +19,47 @@ which counts T_ON in 100 MHz cycles at V_I = 200 mV.
                                     |          |    LS NMOS, HS PMOS, tapered drivers, LX-sensed HS turn-on
    VO (storage 1 mF) ---------------+          |        ^ ls_cmd  ^ hs_cmd  ^ damp
    CLK --edge--> [sequencer] ------------------+--------+---------+
-          ^ vo_low ^ tap, done, limit ^ lsoff  ^ zout   ^ vi_low
+          ^ vo_low ^ tap, done, limit ^ lsoff  ^ zout   ^ ready, pass
      [vo_reset]  [dly]        [cmp_az LS]  [cmp_az ZD] <- VO, LX, threshold step
-                  ^ bias       ^ CLS vs VREF           [vi_check] <- VI
-                 [bias] --> currents to dly, both cmp_az, vi_conv, vi_check
+      ^ VO, VREF  ^ bias       ^ CLS vs VREF           [vi_check] <- VI
+                 [bias] --> check: i_check only; go: currents to dly, both cmp_az, vi_conv
                  [vi_conv] -- g*V_I --> CLS = [cls_array] <- TRIM[5:0] <- trim_ctl (SV)
                                                    LSMON (LS gate copy) ------^
 ```
 
 ## Operation
 
-Each rising CLK edge starts one cycle. The comparators and vi_conv are auto-zeroed in phi1, before
-the low side turns on and while no current flows in the inductor. Between cycles the bias, both comparators, vi_conv and the V_I check are
-switched off. The times in the table come from run C (see "Electrical characteristics"), as ranges
-over the three corners or at tt.
+Each rising CLK edge requests one cycle. The request first runs the V_I check with only the bias
+core and the check's own current on; phi1 starts only when V_I passes. The comparators and vi_conv
+are auto-zeroed in phi1, before the low side turns on and while no current flows in the inductor.
+Between cycles the bias, both comparators, vi_conv and the V_I check are switched off. The times
+in the table come from run C (see "Electrical characteristics"), as ranges over the three corners
+or at tt, except the check's, which come from the development runs of the vi_check bench
+(schematic, signoff sim, 2026-12-21).
 
 | phase | starts at | what happens | ends at |
 |---|---|---|---|
-| restart | rising CLK edge | a one-shot clears the low and high side (low side first) and sets act | at once |
-| phi1 | end of the restart | bias starts, vi_conv and both comparators auto-zero, C_LS is held at zero, and the V_I check reads V_I | the delay line's done, after T_phi1 = 1.27 to 2.06 us |
-| low side | done | the damping switch opens, the low side turns on and g*V_I charges C_LS | C_LS reaches V_REF (T_ON is about 1.24 us at 200 mV after the trim, at tt), or the maximum on-time |
-| high side | low-side gate off | the high side turns on as LX rises, and after a blanking time (57 to 79 ns over the three corners) the zero-detect comparator watches LX - V_O | LX - V_O falls to the comparator's threshold, with i_L within 3 mA of zero |
-| idle | end of the high side | act falls and the bias, comparators and vi_conv switch off, while the damping switch (about 1 kohm) holds LX at V_I | the next rising CLK edge |
+| check | rising CLK edge, with act low | act rises; the bias core and vi_check start; vi_check reads "skip" until its own window has passed | ready, 0.26 to 0.43 us after the edge: go rises if V_I is above the threshold (14.6 to 20.1 mV over the corners), else act falls |
+| phi1 | go | the other bias outputs start one group at a time, vi_conv and both comparators auto-zero, C_LS is held at zero | the delay line's done, after T_phi1 = 1.27 to 2.06 us |
+| low side | done | the damping switch opens, the low side turns on and g*V_I charges C_LS | C_LS reaches V_REF (T_ON is about 1.24 us at 200 mV after the trim, at tt), or the maximum on-time (10.1 to 16.8 us) |
+| high side | low-side gate off | the high side turns on as LX rises, and after a blanking time (57 to 79 ns over the three corners) the zero-detect comparator watches LX - V_O | LX - V_O falls to the comparator's threshold, with i_L within 3 mA of zero; or the maximum high-side time (about 0.6 us at tt by design, not measured by a row) |
+| idle | end of the high side | act falls and the bias, comparators and vi_conv switch off, while the damping switch (about 1 kohm) holds LX at V_I | the next request |
 
-If the V_I check finds V_I below its threshold in phi1, the cycle ends there and the low side never
-turns on.
+A CLK edge that comes while a cycle runs never ends the low or the high side: it is held, and
+its cycle starts about 0.2 us after the running one ends (row second_edge, with edges in phi1,
+0.1 and 0.5 us into the low side and in the high side). An edge within about 45 ns of the one that
+started the cycle joins that cycle. At V_I = 0 a request costs only the check, about 2.9 pC at tt
+(row vi_check_charge).
+
+**Reset and V_REF.** The level reset holds the converter off until three things hold: its
+threshold detector has released (V_O above about 0.4 V), 3/7 of V_O exceeds V_REF, and V_REF is
+above a minimum (0.15 to 0.32 V over the corners). It releases as V_O rises through 1.012 to
+1.067 V and resets as V_O falls through 0.925 to 0.966 V (vo_reset_ramp, schematic, development
+runs). V_REF must be valid (0.4 V) before V_O first reaches 1.08 V and whenever the converter is
+to run: while V_REF is absent or low the macro stays in reset, and it releases within 0.25 us of
+V_REF becoming valid if V_O is above the rising trip (rows reset_late_vref, reset_no_vref,
+slow_powerup_late_vref). A V_O that sags under the falling trip resets the converter; it runs again
+once V_O rises through the rising trip.
 
 ## Pins
 
@@ -53,7 +69,7 @@ turns on.
 | vss | ground | 0 V | low-side source and circuit ground |
 | lx | inout | 0 V to V_O | switch node, to the inductor (up to 0.27 V above V_O in the dead time, row lx_overshoot) |
 | vi | input | 50 to 300 mV | V_I at the input capacitor: vi_conv's and the V_I check's input, and the damping switch's far end |
-| vref | input | 0.4 V | timer reference, loaded only by the low-side comparator's sampling charge |
+| vref | input | 0.4 V | timer reference, loaded by the low-side comparator's sampling charge and the level reset's gates (no DC current); must be valid before V_O first reaches 1.08 V |
 | clk | input | V_O logic | cycle request, rising edge, 10 kHz |
 | trim5 to trim0 | input | V_O logic | C_LS code from trim_ctl's code[5:0], trim5 the most significant bit |
 | lsmon | output | V_O logic | copy of the low-side gate, high during T_ON, to trim_ctl's ls_mon (20 fF load in the benches) |
@@ -115,44 +131,51 @@ README's section "Crossed corners" lists what those runs showed.
 
 ### Behaviour outside normal operation
 
-**Zero and very low input.** The V_I check skips the cycle in phi1 when V_I is below its threshold
-(16.6 mV at tt in a DC sweep of the vi_check cell alone, schematic, and 13.8 to 18.9 mV over 20
-mismatch samples). With the generator at 0 V the macro draws 1.24 uA on average from V_O at tt
-(row idle_vi0, limit 2 uA). At 10 mV no period conducts, so none loses charge (row net_10mv, tt).
-One `signoff sim` run at each other corner, made before the power stage's last sizing, gave 1.05 uA
-at ss_cold and 3.71 uA at ff_hot, where leakage dominates. Above the threshold the converter runs
-normal cycles. Cycles at 30 mV are whole at every corner (stretch row cycles_30mv). No transistor
-bench runs between the threshold and 30 mV, and at 20 mV and code 32 the cycle model gives a net
-loss at ff_hot (see "Cycle model").
+Figures in this section come from the development runs of this landing (`signoff sim`, one bench
+at one corner, cls_array, vi_conv and cmp_az from their layouts, the other cells from their
+schematics, 2026-12-21 and 22) unless they name run C.
 
-**Slow power-up.** A level-sensing reset of V_O holds act, the low side and the high side off until
-V_O passes its threshold, with a designed hysteresis of about 0.2 V. With V_O ramping from 0 to
-1.2 V in 1 ms and CLK running, the reset released at 0.81 V at tt (run C). Before that the
-inductor current stayed under 0.091 mA and the draw from V_O under 0.76 uA in any 1 us, and every
-period after it held one whole cycle (row slow_powerup, tt). In ramp runs of the reset cell alone
-(schematic) the threshold spans 0.52 to 1.0 V over the corners.
-The same bench was run once at each other corner outside CI. At ss_cold it passed (release at
-0.996 V). At ff_hot the reset released at 0.52 V, and the first cycle after it, at V_O near 0.64 V,
-ended with the high side turning off at 15.5 mA, so the run counts as bad. The next four cycles
-ended within 1.8 mA. V_O is below its rating at that point, and the item stays open (see "Open
-items").
+**Zero and very low input.** A request first runs the V_I check alone: below its threshold (16.7 mV
+at tt, 14.6 mV at ss_cold, 20.1 mV at ff_hot in a DC sweep; 13.3 to 19.1 mV over 30 mismatch
+samples at tt) the cycle ends after the check, and phi1 never starts. The check reads "skip" while
+it is off and until its window has passed, so V_I = 0 and 10 mV never pass at any corner (rows
+vi_check_zero, vi_check_10mv). With the generator at 0 V the macro draws 0.197 uA on average from
+V_O at tt (row idle_vi0, limit 0.5 uA), 0.080 uA at ss_cold and 3.16 uA at ff_hot, where leakage
+dominates (those two recorded once, not bound). At 10 mV no period conducts (row net_10mv, tt).
 
-**Power-up in any latch state.** With the sequencer's latches (act, lsend, seen) in each of their 8
-states and the power-on capacitor empty, no inductor current flows before the first edge and one
-whole cycle follows it (row powerup_clear, tt). With the latches upset into each state in operation,
-the next edge gives one whole cycle (row upset_restart, tt).
+**Between the threshold and 30 mV.** There the timer's T_ON can exceed the maximum on-time, which
+then ends the low side, and the high side and zero detection close the cycle as usual. At 20 mV and
+code 63 every corner gives one whole cycle ended by the maximum on-time (row timeout_cycle): T_ON
+13.54, 16.85 and 10.14 us, the high side off at +0.01, -0.78 and +0.79 mA, and a net charge into
+storage of +0.90, +1.82 and -0.07 nC at tt, ss_cold and ff_hot. At ff_hot such a cycle costs
+slightly more than it brings.
 
-**A second CLK edge inside a cycle.** A new rising edge restarts the sequence. The running cycle is
-cut, and one whole cycle follows with no runt pulse. The row second_edge checks a second edge
-0.8, 2.2 and 3.05 us after the first, that is in phi1, the low side and the high side, at tt.
+**Slow power-up and brown-out.** The level reset (see "Operation") holds act, the low side and the
+high side off below its trip. With V_O ramping from 0 to the corner's V_O in 1 ms and CLK running,
+the reset released at 874.7 us and V_O 1.038 V at tt, with the inductor current under 0.09 mA and
+the draw from V_O under 1.46 uA in any 1 us before it, and every period after it held one whole
+cycle (row slow_powerup, every corner; slow_powerup_late_vref, tt, with V_REF arriving at 0.95 ms).
+A single cycle at a fixed V_O of 0.98 V, just above the falling trip, is whole at every corner (row
+brownout): at ss_cold the high side turned off at -0.53 mA with LX 0.11 V over V_O.
 
-**Short CLK pulses.** Only the rising edge starts a cycle, so 20 ns CLK pulses give one whole cycle
-a period, as the 50% duty clock does (row short_clk, tt).
+**Power-up in any latch state.** With the power-on capacitor empty, no inductor current flows
+before the first edge and one whole cycle follows it (row powerup_clear, tt). The bench's upset
+states, among them a high side on at zero current, do not yet hold at the start of a run (see
+"Open items"), so rows powerup_clear and upset_restart show the cycle from the cleared state only.
+
+**A second CLK edge inside a cycle.** It is held (see "Operation"): every high-side turn-off in the
+run stays within 3 mA and LX within 0.4 V of V_O, and the held request gives one whole cycle after
+the running one ends (row second_edge at tt, edges 1, 2.13, 2.53 and 3.49 us after the first, that
+is in phi1, 0.1 and 0.5 us into the low side and in the high side: worst turn-off 0.285 mA,
+LX - V_O 0.185 V).
+
+**Short CLK pulses.** Only the rising edge requests a cycle, so 20 ns CLK pulses give one whole
+cycle a period, as the 50% duty clock does (row short_clk, tt).
 
 **Maximum on-time.** A fourth delay stage ends a low side that the timer does not end, after 10.1 to
-16.7 us over the three corners (on_time bench). The cycle then closes through the high side and zero
-detection. At 30 mV and code 63, which give a longer T_ON than any rated case, the maximum on-time
-is 1.10 to 1.37 times T_ON (row max_on_time), so it does not end a cycle in the rated range.
+16.8 us over the three corners. At 30 mV and code 63, which give a longer T_ON than any rated case,
+the maximum on-time is 1.10 to 1.37 times T_ON (row max_on_time, run C), so it does not end a cycle
+in the rated range.
 
 The rows second_edge, powerup_clear, upset_restart and short_clk were not run at ss_cold and
 ff_hot, as they are cases of the sequencer's logic. V_I = 0 was not run with a mismatch sample of

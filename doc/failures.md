@@ -160,3 +160,19 @@ therefore the number of transistor cycles that CI simulates, not the cost of one
 | The controller deck's CLS never reached V_REF, so no comparator delay was measured | Its operating point failed (vi_conv's nodes singular with the enable low) and the .ic of the 100 uF input capacitor was lost, so V_I started at 37 mV and rose with 300 us of time constant | V_I comes through the generator's 3 ohm without the input capacitor, as only gates load it there |
 | The model's I_P was 2.1% under the transistors' at tt | The timer was taken from the vi_offset bench, whose C_LS node lacks the LS comparator's plate and the wire load (about 0.17 pF) | The model adds c_load, found from the charge time of the controller deck, where both are on the node: then 0.07% under |
 | The model bench stopped at ss_cold with the vi_offset bench's measure out of its run | That bench's runs stop for tt, and T_ON at 50 mV is 30% longer at ss_cold | The model bench runs the same deck 1.6 times longer |
+
+## Safe in every state
+
+| failure | cause | fix |
+|---|---|---|
+| A cycle at V_I 20 mV and code 32, where the maximum on-time ends the low side, stopped ngspice at ff_hot ('timestep too small', time 11.549 us, step 1.25e-18 s), 9.3 us into the low side with i_L at 16 mA; at tt and ss_cold the same cycle was whole | The simulator, not the circuit: in the quiet low side the steps grew to 0.58 us, and the step over the maximum on-time stage's trip (its ramp at 0.36 V, its sense output just leaving 0 V) was refused at every size down to 1.25e-18 s. With the timestep guide's idle square at 1 Hz in place of 1 kHz the run stopped at the same instant, so the guide's edges were not the cause; without the guide (another step history) it passed, as it did with the step held to 0.2 us. Runs of the landed design (e76f3e8), signoff sim, ff_hot | The timeout bench holds the step to 0.2 us (about 50 more timepoints in a 10 us low side): the same cycle is whole at ff_hot (T_ON 10.13 us, high side off at +0.77 mA) and, at code 63, at ss_cold (16.71 us, -0.84 mA). The circuit is unchanged: the stage's trip takes about 1 us by design, since a regenerative snap stopped the runs before (Converter at the corners) |
+| The V_I check read "pass" while disabled and in its first few hundred ns after enable (review finding H2) | out2 was parked low while off, which the output read as V_I above the threshold | out2 is parked high ("skip"); pass = NOR(out2, not ready, not en), with ready from a 0.38 pF ramp discharged by a copy of the check's own bias: ready 0.34, 0.43 and 0.26 us after the edge at tt, ss_cold and ff_hot, and pass never high at V_I = 0 or 10 mV at any corner (vi_check bench) |
+| After each cycle the macro drew up to 4 uA from V_O for some 20 us (idle 0.72 uA from act falling at tt, against 0.5) | With the park high, vi_check's stage-2 NMOS stayed on against it while its gate, right, decayed through leakage once the tail was cut: each supply traced through its own 0 V source showed the current in vi_check alone | right is held at VSS while the check is off: idle 0.222 uA at tt (idle bench) |
+| The check signal stayed high between cycles, so go came at the request edge with no check | A non-inverting buffer after the check NAND | An inverting driver |
+| LX overshot V_O by 0.465 V at ss_cold (zero_detect, 200 mV) | The new blanking, timer and zero-detect gates loaded the inverter that also drives the high-side command, delaying the high side's turn-on | A separate inverter for the command: 0.099 V |
+| No cycle in the converter benches in the first trials | The new level reset, started from zero under uic, held the reset past the first edge, and the power-on clear drops a request made then | MIM dividers on the reset's tap and on its pair's source: it releases 0.12 to 0.25 us after a V_O step |
+| The ratio reset released at 0.53 V at ff_hot | With the output on the tap side, a comparator without headroom left its output to leakage, which read "released" | The output is taken on the VREF side, where without headroom the mirror's leakage holds it in reset |
+| "Timestep too small" at the level reset's trips | The hysteresis loop snapped in one regenerative step that Newton could not follow from a slow ramp's step sizes | The hysteresis switches are driven through a slow inverter into 60 fF, and the reset's ramp bench holds the step to 0.2 us |
+| The reset released 10 us after a V_O step | The pair's source carried about 100 fF of gate, charged by a few nA of tail, and the tap lagged its ratio | A smaller pair, MIM from VO to the pair's source and on the tap, and a low NAND threshold for the ratio's output |
+| The reset's pull-ups and mirror currents grew about 400 times from ss_cold to ff_hot | Currents copied from the diode divider grow exponentially with V_O and the corner | Gate-on-VSS long PMOS for its bias; only the threshold detector copies the divider. Its draw at ff_hot is still 0.58 uA (signoff/pending) |
+| The power-up bench's upset states did not hold (act at 0.36 to 0.41 V after 10 ps under uic) | .ic on MOS-only nodes fixes only where the first solve starts: the unset inner nodes of each gate resolve the latches to the cleared state | Not fixed: .ic on the gates between the latches and a 200 uA push into each latch node for 3 ns did not hold them either (signoff/pending) |
