@@ -6,6 +6,10 @@ brownout: one cycle at code 32 with V_O held just above the level reset's fallin
 .param v_brown=0.98
 .include benches/offchip.inc
 .include benches/guide.inc
+* SPARSE 1.3 here in place of offchip.inc's KLU: at V_O 0.98 V and tt, KLU met a singular matrix at
+* the bias cell's off3 node in phi1 and the run stopped ('timestep too small', 2.795 us); SPARSE's
+* pivoting solves the same timepoints (doc/failures.md)
+.option sparse
 * These lines follow offchip.inc on purpose: its own store_v comes first.
 .param store_v={v_brown}
 

@@ -169,8 +169,9 @@ its revisions. What each run showed at each corner is in the project's Review st
      - The model's agreement was checked at the point where it was fitted.
      - medium
      - The timer is fitted at 100 and 300 mV (and code 0 at 300 mV for C_LS's load); the model has
-       the maximum on-time, the maximum high-side time and the V_I check, and its idle current is
-       the macro's after a cycle.
+       the maximum on-time and the V_I check from their benches and the maximum high-side time at
+       its design value (no row measures it yet), and its idle current is the macro's after a
+       cycle.
      - model_ip (200 mV), model_ip_50mv (50 mV), every corner
    * - G5
      - A cycle that the maximum on-time ends had never run in the converter; one such run stopped
@@ -189,8 +190,8 @@ its revisions. What each run showed at each corner is in the project's Review st
        exit, draining the storage.
      - high
      - The maximum high-side time; every latch state ends by the timeouts.
-     - second_edge (0.1 and 0.5 us into the low side), upset_restart and powerup_clear (states with
-       the high side on at zero current)
+     - second_edge (0.1 and 0.5 us into the low side); the power-up bench's states with the high
+       side on at zero current do not yet hold at the start of a run (signoff/pending)
    * - H2
      - A short V_I check passes V_I = 0, because the disabled check reads "pass".
      - high

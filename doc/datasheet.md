@@ -154,7 +154,10 @@ slightly more than it brings.
 high side off below its trip. With V_O ramping from 0 to the corner's V_O in 1 ms and CLK running,
 the reset released at 874.7 us and V_O 1.038 V at tt, with the inductor current under 0.09 mA and
 the draw from V_O under 1.46 uA in any 1 us before it, and every period after it held one whole
-cycle (row slow_powerup, every corner; slow_powerup_late_vref, tt, with V_REF arriving at 0.95 ms).
+cycle (row slow_powerup; slow_powerup_late_vref, tt, with V_REF arriving at 0.95 ms, released at
+957.7 us). The row binds every corner and is missed at the other two (see "Open items"): at ss_cold the
+reset released at 1005.5 us (V_O 1.074 V), leaving one whole period before the run's end where two are
+asked for, and at ff_hot the draw before the release reached 5.13 uA in 1 us against 5 uA.
 A single cycle at a fixed V_O of 0.98 V, just above the falling trip, is whole at every corner (row
 brownout): at ss_cold the high side turned off at -0.53 mA with LX 0.11 V over V_O.
 

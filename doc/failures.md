@@ -176,3 +176,5 @@ therefore the number of transistor cycles that CI simulates, not the cost of one
 | The reset released 10 us after a V_O step | The pair's source carried about 100 fF of gate, charged by a few nA of tail, and the tap lagged its ratio | A smaller pair, MIM from VO to the pair's source and on the tap, and a low NAND threshold for the ratio's output |
 | The reset's pull-ups and mirror currents grew about 400 times from ss_cold to ff_hot | Currents copied from the diode divider grow exponentially with V_O and the corner | Gate-on-VSS long PMOS for its bias; only the threshold detector copies the divider. Its draw at ff_hot is still 0.58 uA (signoff/pending) |
 | The power-up bench's upset states did not hold (act at 0.36 to 0.41 V after 10 ps under uic) | .ic on MOS-only nodes fixes only where the first solve starts: the unset inner nodes of each gate resolve the latches to the cleared state | Not fixed: .ic on the gates between the latches and a 200 uA push into each latch node for 3 ns did not hold them either (signoff/pending) |
+| The brown-out cycle at V_O 0.98 V stopped ngspice at tt in phi1 ('timestep too small', 2.795 us, step 1.25e-18 s), in the CI run of d177a90 and a development run alike | KLU met a singular matrix at the bias cell's off3 node (the i_zd group's gate line), six warnings before the stop; at 0.99 V, or with SPARSE 1.3 at 0.98 V, the same cycle was whole | The brown-out bench runs SPARSE 1.3 (its cycle then whole at every corner: -0.53 to +0.89 mA, LX at most 0.27 V over V_O); the node itself is on the pending list |
+

@@ -48,12 +48,31 @@ no bench runs it with a mismatch sample.
 
 ## Review of the built specification
 
+Figures marked (D) come from the development runs of this landing (`signoff sim`, one bench at one
+corner, 2026-12-21 and 22, the design as committed in d177a90 unless a row says otherwise); the
+others from the CI run of d177a90 named in the README's "Run time".
+
+| # | finding | test | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| G1 | at zero input every edge ran a whole phi1 | idle_vi0 (limit 0.5 uA at tt); vi_check_charge | idle_vi0 0.197 uA (D; 1.24 uA before); one check 2.89 pC | idle_vi0 0.080 uA (D, recorded); 2.53 pC | idle_vi0 3.16 uA (D, recorded, leakage); 3.25 pC |
+| G2 | the level reset tripped anywhere from 0.52 to 1.0 V | vo_reset_ramp (trips, static draw); slow_powerup; brownout at V_O 0.98 V | rise 1.022 V, fall 0.926 V, 68 nA; slow_powerup met (release 874.7 us at 1.038 V, D) | rise 1.067 V, fall 0.949 V, 41 nA; brownout whole (-0.53 mA, LX 0.11 V over V_O, D); slow_powerup missed: released at 1005.5 us, one whole period after it where two are asked for (D, signoff/pending) | rise 1.012 V, fall 0.966 V, 586 nA; slow_powerup missed: 5.13 uA before the release against 5 uA (D, signoff/pending) |
+| G3 | a request edge during conduction cut the high side at 21 mA | second_edge: edges at 1, 2.13, 2.53 and 3.49 us (phi1, 0.1 and 0.5 us into the low side, the high side) | 0 bad cases; worst turn-off 0.285 mA, LX - V_O 0.185 V (D) | not run (a logic case) | not run |
+| G4 | the model was checked where it was fitted | model_ip (200 mV), model_ip_50mv (50 mV); the timer fitted at 100 and 300 mV | -0.10% and +0.15% (D) | -0.11% and +0.30% (D) | -0.09% and +0.16% (D) |
+| G5 | a cycle that the maximum on-time ends had never run | timeout_cycle (20 mV, code 63) | T_ON 13.54 us, off at +0.01 mA, +0.90 nC (D) | 16.85 us, -0.78 mA, +1.82 nC (D) | 10.14 us, +0.79 mA, -0.07 nC (D) |
+| G6 | CI cannot finish on a 2-core machine | the run-time table of the README | see the README's "Run time" and signoff/pending (ci_time) | | |
+| G7 | ff_hot is the thin corner | idle at ff_hot; eta_100mv | idle 0.222 uA (D) | | eta_100mv 59.6% against 55% (D; 62.8% before: the reset's 0.59 uA and the check); the next landing's work |
+
+## Review of the revisions
+
 | # | finding | test | result |
 |---|---|---|---|
-| G6 | CI cannot finish on a 2-core machine | the run-time table of the README, from clean-clone CI runs on 8 cores and pinned to two | b7e88d5: 27.3 minutes and 203.4 CPU-minutes on 8 cores, 116.5 minutes on two; SIGNOFF PASS on every configuration in both; ci_time stays on the pending list |
+| H1 | held requests leave a high side with no exit | second_edge with edges 0.1 and 0.5 us into the low side; the maximum high-side time | second_edge met at tt (D); the maximum high-side time is 0.526, 0.681 and 0.395 us at tt, ss_cold and ff_hot in a run of the sequencer alone with the bias and the delay line (development deck, not in the repository); the power-up bench's state with the high side on at zero current does not yet hold (signoff/pending) |
+| H2 | a short V_I check passes V_I = 0 | vi_check_zero, vi_check_10mv at every corner; vi_check_ready | pass never high at 0 or 10 mV; ready 339, 430 and 255 ns after the edge at tt, ss_cold and ff_hot (D) |
+| H3 | a reset referenced to V_REF alone trips wherever V_REF is | reset_late_vref, reset_no_vref at every corner; slow_powerup_late_vref at tt | held until V_REF is valid at every corner; with V_REF at 0.95 ms the converter released at 957.7 us (V_O 1.137 V) and every period after it was whole (D) |
+| H4 | strap resistance hidden by a capacitance-only extraction | none yet | the next landing's (the power stage drawn) |
+| H5 | the new rows cost more than CI can carry | the README's run-time table | see the README's "Run time" |
 
-The other findings of that review (G1 to G5, G7) and of the review of its revisions (H1 to H4) are
-the work of later landings; H5, the CI budget, is answered by the same table.
+The long sag (`make sag`) and slow_powerup at ss_cold: see signoff/pending for what had run.
 
 ## Crossed corners
 
