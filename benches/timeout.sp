@@ -3,6 +3,10 @@ timeout: one cycle at V_I 20 mV and code 63, whose low side the maximum on-time 
 .param vi=0.02 code=63 t_edge=1u clk_high=50u
 .include benches/offchip.inc
 .include benches/guide.inc
+* SPARSE 1.3 in place of offchip.inc's KLU, as in the brown-out bench: with KLU the run stopped at
+* ss_cold at the maximum on-time's trip ('timestep too small', 20.294 us, in the CI run of e82df37
+* and again alone); with SPARSE the same cycle is whole there (doc/failures.md)
+.option sparse
 * 20 mV lies above the V_I check's threshold at every corner and, at code 63, gives a timer
 * on-time longer than the maximum on-time at every corner (the max_on_time row's margin is at
 * most 1.37 at 30 mV and code 63, where 20 mV asks for 1.5).

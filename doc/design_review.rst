@@ -177,8 +177,8 @@ its revisions. What each run showed at each corner is in the project's Review st
      - A cycle that the maximum on-time ends had never run in the converter; one such run stopped
        the simulator at ff_hot.
      - medium
-     - The simulator, not the circuit: the bench holds the step to 0.2 us (Design failures,
-       "Safe in every state").
+     - The simulator, not the circuit: the bench holds the step to 0.2 us and runs the SPARSE
+       solver (Design failures, "Safe in every state").
      - timeout_cycle (20 mV, code 63, every corner)
    * - G7
      - ff_hot is the thin corner: eta_100mv 62.8% against 55%, 2.3 uA of idle draw.

@@ -43,72 +43,102 @@ macro's datasheet, with the tester procedure for the trim.
 
 ## Results
 
-Figures from the CI run of commit b7e88d5 on 2026-12-21 (.ci/run in a clean clone, signoff run on every configuration); every figure is from the schematic unless the last column says otherwise.
+Figures from the CI run of commit e82df37 on 2026-12-22 (.ci/run in a clean clone pinned to six cores, signoff run on every configuration); every figure is from the schematic unless the last column says otherwise.
 
 | row | limit | unit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|---|
-| ip_trimmed | 22.5 to 27.5 | mA | 24.38 | 24.53 | 24.67 | schematic |
-| eta_100mv_typ | >= 65 | % | 80.75 | not run | not run | schematic |
-| eta_100mv | >= 55 | % | 80.75 | 82.27 | 62.83 | schematic |
-| zd_error | -3 to 3 | mA | 0.4509 | -0.7618 | 1.149 | schematic |
-| ls_offset | -2 to 2 | mV | 0.247 to 0.559 (3sigma, 30 samples) | not run | not run | schematic |
-| idle_current | <= 0.5 | uA | 0.185 | not run | not run | schematic |
+| ip_trimmed | 22.5 to 27.5 | mA | not run | not run | not run | no figure |
+| eta_100mv_typ | >= 65 | % | 80.7 | not run | not run | schematic |
+| eta_100mv | >= 55 | % | 80.7 | 82.32 | 59.73 | schematic |
+| zd_error | -3 to 3 | mA | 0.4792 | -0.6952 | 1.165 | schematic |
+| ls_offset | -2 to 2 | mV | 0.252 to 0.568 (3sigma, 30 samples) | not run | not run | schematic |
+| idle_current | <= 0.5 | uA | 0.2222 | not run | not run | schematic |
 | cycles_50mv | <= 0 | periods | 0 | 0 | 0 | schematic |
-| model_ip | -5 to 5 | % | -0.064 | -0.086 | -0.062 | schematic |
-| boost_tt | >= 65 | % | 86.59 | not run | not run | schematic |
-| boost | >= 55 | % | 86.59 | 87.17 | 72.4 | schematic |
-| vi_loop_pm | >= 60 | deg | 68.15 | 71.22 | 65.73 | schematic |
+| model_ip | -5 to 5 | % | -0.101 | -0.113 | -0.094 | schematic |
+| boost_tt | >= 65 | % | 86.53 | not run | not run | schematic |
+| boost | >= 55 | % | 86.53 | 87.19 | 69.62 | schematic |
+| vi_loop_pm | >= 60 | deg | 68.19 | 71.3 | 65.75 | schematic |
 | cmp_loop_pm | >= 45 | deg | 86.2 | 58.54 | 92.6 | configured |
-| bias_startup | <= 300 | ns | 80.75 | 94.2 | 56.91 | schematic |
+| bias_startup | <= 300 | ns | 124.3 | 181.6 | 86.62 | schematic |
 | logic_bench | <= 0 | checks | 0 | not run | not run | configured |
 | logic_reset | <= 0 | outputs | 0 | not run | not run | configured |
 | flow_setup | >= 0 | ns | 1.637 | not run | not run | configured |
 | flow_hold | >= 0 | ns | 0.0955 | not run | not run | configured |
 | flow_violations | <= 0 | violations | 0 | not run | not run | configured |
-| eta_300mv_model | >= 85 (stretch) | % | 89.07 | 89.01 | 77.78 | schematic |
+| eta_300mv_model | >= 85 (stretch) | % | 88.81 | 88.92 | 74.98 | schematic |
 | cycles_30mv | <= 0 (stretch) | periods | 0 | 0 | 0 | schematic |
-| ip_untrimmed | 22.5 to 27.5 (stretch) | mA | 26.14 | 30.34 | 22.3 | schematic |
+| ip_untrimmed | 22.5 to 27.5 (stretch) | mA | 26.14 | 30.35 | 22.3 | schematic |
 | ls_r_on | <= 0.3 | ohm | 0.199 | 0.2341 | 0.2007 | schematic |
-| slow_powerup | <= 0 | runs | 0 | not run | not run | schematic |
+| slow_powerup | <= 0 | runs | not run | not run | not run | no figure |
+| slow_powerup_late_vref | <= 0 | runs | 0 | not run | not run | schematic |
 | powerup_clear | <= 0 | states | 0 | not run | not run | schematic |
 | upset_restart | <= 0 | states | 0 | not run | not run | schematic |
 | short_clk | <= 0 | periods | 0 | not run | not run | schematic |
 | boost_cycles | <= 0 | periods | 0 | 0 | 0 | schematic |
 | efficiency_cycles | <= 0 | periods | 0 | 0 | 0 | schematic |
-| lx_overshoot | <= 0.4 | V | 0.1893 | 0.2258 | 0.2679 | schematic |
+| lx_overshoot | <= 0.4 | V | 0.2302 | 0.09879 | 0.2705 | schematic |
 | cls_steps | <= 0 | steps | 0 (worst of 30 samples) | not run | not run | configured |
 | second_edge | <= 0 | cases | 0 | not run | not run | schematic |
-| code_ends | -3 to 3 | mA | 0.3157 | not run | not run | schematic |
-| idle_vi0 | <= 2 | uA | 1.241 | not run | not run | schematic |
+| code_ends | -3 to 3 | mA | 0.3481 | not run | not run | schematic |
+| idle_vi0 | <= 0.5 | uA | 0.2053 | not run | not run | schematic |
 | net_10mv | <= 0 | periods | 0 | not run | not run | schematic |
-| vi_offset | -2 to 2 | mV | -0.789 to 1.15 (3sigma, 30 samples) | not run | not run | schematic |
-| zd_offset | -2 to 2 | mV | 0.928 to 1.48 (3sigma, 30 samples) | not run | not run | schematic |
-| vi_az_loop_pm | >= 45 | deg | 62.57 | 63.51 | 60.54 | schematic |
-| phi1_time | 1 to 3 | us | 1.665 | 2.062 | 1.271 | schematic |
-| max_on_time | >= 1 | ratio | 1.237 | 1.366 | 1.104 | schematic |
+| vi_offset | -2 to 2 | mV | -0.967 to 1.48 (3sigma, 30 samples) | not run | not run | schematic |
+| zd_offset | -2 to 2 | mV | 0.93 to 1.52 (3sigma, 30 samples) | not run | not run | schematic |
+| vi_az_loop_pm | >= 45 | deg | 62.58 | 63.52 | 60.54 | schematic |
+| phi1_time | 1 to 3 | us | 1.673 | 2.098 | 1.274 | schematic |
+| max_on_time | >= 1 | ratio | 1.241 | 1.401 | 1.106 | schematic |
+| vi_check_zero | <= 0 | ns | 0 | 0 | 0 | schematic |
+| vi_check_10mv | <= 0 | ns | 0 | 0 | 0 | schematic |
+| vi_check_ready | <= 1000 | ns | 338.6 | 430.4 | 255.3 | schematic |
+| vi_check_pass | <= 1000 | ns | 337.7 | 429.4 | 254.5 | schematic |
+| vi_check_lead | >= 0.5 | ns | 0.9379 | 1.105 | 0.8813 | schematic |
+| vi_check_off | <= 5 | ns | 0.62 | 0.91 | 0.314 | schematic |
+| vi_check_threshold | 12 to 25 | mV | 16.68 | 14.55 | 20.05 | schematic |
+| vi_check_threshold_mismatch | 12 to 25 | mV | 13.2 to 20.1 (3sigma, 30 samples) | not run | not run | schematic |
+| vi_check_charge | <= 8 | pC | 2.886 | 2.535 | 3.249 | schematic |
+| timeout_cycle | <= 0 | cycles | not run | not run | not run | no figure |
+| lx_overshoot_zd | <= 0.4 | V | 0.3136 | 0.1005 | 0.2805 | schematic |
+| model_ip_50mv | -5 to 5 | % | 0.145 | 0.304 | 0.155 | schematic |
+| reset_fall_trip | 0.9 to 1.0 | V | 0.9252 | 0.9488 | 0.9656 | schematic |
+| reset_rise_trip | <= 1.08 | V | 1.022 | 1.067 | 1.012 | schematic |
+| reset_hysteresis | 0.02 to 0.15 | V | 0.09663 | 0.1184 | 0.04607 | schematic |
+| reset_late_vref | <= 0 | runs | 0 | 0 | 0 | schematic |
+| reset_no_vref | <= 0 | runs | 0 | 0 | 0 | schematic |
+| reset_step | <= 0 | runs | 0 | 0 | 0 | schematic |
+| brownout | <= 0 | runs | 0 | 0 | 0 | schematic |
+
+In that run three rows gave no figure at some corner, so the table says "not run" there: ip_trimmed
+at tt and ss_cold (the trim search stopped with d_cosim's "time reversal in Icarus Shim VPI"; at
+ff_hot it ran: code 45, 24.668 mA), timeout_cycle at ss_cold and slow_powerup at ss_cold (both
+stopped with "timestep too small"; timeout_cycle met at tt and ff_hot, slow_powerup met at tt and
+missed at ff_hot with 5.13 uA before the release). boost's verdict in that run was SIGNOFF FAIL,
+since ip_trimmed and timeout_cycle were not listed on signoff/pending. ip_trimmed and slow_powerup
+are listed there now. The timeout bench has since moved to the SPARSE solver, as the brown-out bench
+had: one run at each corner after that CI run gave a whole cycle ended by the maximum on-time
+(T_ON 13.54, 16.85 and 10.14 us, off at +0.011, -0.777 and +0.793 mA, net charge +0.90, +1.82 and
+-0.07 nC); no whole CI ran on that last commit.
 
 In every converter run and in the model bench, cls_array, vi_conv and cmp_az are simulated from
 their extracted layouts and the other cells from their schematics; signoff labels such a mixed run
-"schematic", and a run of drawn cells or of the logic alone "configured". model_ip holds the cycle
-model's I_P against one transistor cycle of the same run, and eta_300mv_model is the model's own
-figure. The logic and flow rows have no analog corner: the logic bench made 190 checks over eight
-plants and the reset test 6, and the flow timed the routed trim logic (227 cells, 9,435 um2 of
-core) at its slow and fast libraries with a 5% derate (setup 1.637 and 1.857 ns, hold 0.310 and
-0.096 ns) with no routing violation. The run ended SIGNOFF PASS on every configuration. Against the CI run of
-2048602, whose figures the last landing printed, every figure is the same to the digits printed
-here but lx_overshoot at ss_cold (0.2258 against 0.2260 V), a peak that KLU's timepoints sample
-0.25 mV lower; ls_r_on is new. The
-stretch rows missed are ip_untrimmed at ss_cold and ff_hot (trimming brings I_P to 24.4 to 24.7 mA
-with codes 24, 10 and 45) and eta_300mv_model at ff_hot, where the controller's draw (2.3 uA in
-idle, about 100 uA through each phase) costs most. The three planted faults in boost.toml were
-caught: max_on_time_stack by max_on_time, ls_width_lost_zero (the low-side switch a tenth of its
-width) by ls_r_on, and trim_keep_over_target by logic_bench. The same slip moves the model: the
-model bench on a patched copy at tt (`signoff sim`, 2026-12-21) gave r_ls 2.38 ohm against 0.199,
-the model's I_P 22.69 mA against 26.12 and its efficiency at 100 mV 52.7% against 80.5%. Each
-drawn cell's own configuration ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match and its row met, and the
-cls_array layout fault caught by LVS. The datasheet (doc/datasheet.md) gives the model's sweep, its
-parameters and the tester procedure; the plot below is the first cycle of the boost bench at tt in
-the CI run of 2048602, and doc/core_layout.png shows the drawn core.
+"schematic", and a run of drawn cells or of the logic alone "configured". model_ip and
+model_ip_50mv hold the cycle model's I_P against transistor cycles of the same run at 200 and 50 mV,
+with the model's timer fitted at 100 and 300 mV; eta_300mv_model is the model's own figure. The
+logic and flow rows have no analog corner. Each drawn cell's own configuration ended SIGNOFF PASS
+in that run, with zero DRC errors, an LVS match and its row met, and the four planted faults were
+caught (max_on_time_stack by max_on_time, ls_width_lost_zero by ls_r_on, trim_keep_over_target by
+logic_bench, and the cls_array layout fault by LVS).
+
+Against the CI run of b7e88d5 (the last landing's figures), the values that moved by more than 0.1%,
+read from the two runs' values.csv: idle_vi0 1.241 to 0.205 uA (the V_I check before phi1);
+idle_current 0.185 to 0.222 uA (tt); eta_100mv at ff_hot 62.83 to 59.73% and boost at ff_hot 72.40
+to 69.62% (the level reset's 0.59 uA and the check); eta_300mv_model 89.07 to 88.81% at tt and 77.78
+to 74.98% at ff_hot; lx_overshoot 0.189 to 0.230 V at tt and 0.226 to 0.099 V at ss_cold (the high
+side's command has its own inverter); zd_error up by 0.02 to 0.07 mA at every point; model_ip -0.064
+to -0.101% at tt; bias_startup 80.8 to 124.3 ns at tt and 94.2 to 181.6 ns at ss_cold (the bias's
+outputs come on one group at a time; limit 300 ns); phi1_time and max_on_time within 2%. The
+stretch rows missed are ip_untrimmed at ss_cold and ff_hot (as before) and eta_300mv_model at
+ff_hot. The plot below is the first cycle of the boost bench at tt in the CI run of 2048602, before
+this landing's check phase, and doc/core_layout.png shows the drawn core.
 
 ![i_L and phases at tt](doc/boost_tt.png)
 
@@ -135,91 +165,77 @@ mismatch samples.
 
 ### Run time
 
-Nearly all of CI is ngspice runs of the whole macro, one thread a run. A transistor cycle costs
-about 100 s of one core (some 3,600 timepoints with about 550 PSP transistors, about 70% of the
-time in the transistor model and the maths it calls), so a bench costs what its runs' cycles
-cost. The table gives each bench's runs and minutes, summed over its runs
-(`python3 doc/run_times.py LABEL=build/signoff ...`, which takes a run's minutes as its log's last
-write less its start). f9e7a6b is the last landing and b7e88d5 this change, each run by `.ci/run`
-in a clean clone with an empty HOME on 2026-12-21: f9e7a6b pinned to four cores while a trial run
-and single runs used the other four, b7e88d5 on all eight and again pinned to two
-(`taskset -c 0,1 bash .ci/run`).
+Nearly all of CI is ngspice runs of the whole macro, one thread a run, and a bench costs what its
+runs' transistor cycles cost (about 100 s of one core each). The table gives each bench's runs and
+minutes, summed over its runs (`python3 doc/run_times.py LABEL=build/signoff ...`, which takes a
+run's minutes as its log's last write less its start). b7e88d5 is the last landing, pinned to two
+cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21). This landing's runs, each `.ci/run` in a clean
+clone with an empty HOME on 2026-12-22, ran side by side: d177a90 pinned to two cores, stopped
+unfinished after 109 minutes (its partly run benches count only their finished runs), and e82df37 (the same design with the
+brown-out bench on the SPARSE solver) pinned to the other six.
 
-| configuration | bench | runs, f9e7a6b, 4 cores | minutes, f9e7a6b, 4 cores | runs, b7e88d5, 8 cores | minutes, b7e88d5, 8 cores | runs, b7e88d5, 2 cores | minutes, b7e88d5, 2 cores |
+| configuration | bench | runs, b7e88d5, 2 cores | minutes, b7e88d5, 2 cores | runs, d177a90, 2 cores, stopped | minutes, d177a90, 2 cores, stopped | runs, e82df37, 6 cores | minutes, e82df37, 6 cores |
 |---|---|---|---|---|---|---|---|
-| boost | trim | 3 | 42.1 | 3 | 35.4 | 3 | 36.1 |
-| boost | powerup | 16 | 29.1 | 16 | 27.6 | 16 | 31.8 |
-| boost | cycles | 6 | 49.3 | 6 | 22.0 | 6 | 28.6 |
-| boost | zero_detect | 14 | 24.7 | 14 | 25.5 | 14 | 27.9 |
-| boost | boost | 3 | 21.4 | 3 | 15.4 | 3 | 18.7 |
-| boost | model | 3 | 14.5 | 3 | 12.3 | 3 | 17.2 |
-| boost | efficiency | 3 | 12.8 | 3 | 12.7 | 3 | 11.2 |
-| boost | slow_powerup | 1 | 8.2 | 1 | 6.8 | 1 | 8.4 |
-| boost | second_edge | 3 | 7.5 | 3 | 6.7 | 3 | 6.8 |
-| boost | vi_offset | 30 | 7.3 | 30 | 6.1 | 30 | 5.3 |
-| boost | short_clk | 1 | 4.5 | 1 | 4.2 | 1 | 4.7 |
-| boost | idle | 1 | 3.1 | 1 | 2.6 | 1 | 3.5 |
-| boost | ls_offset | 30 | 3.1 | 30 | 2.5 | 30 | 3.4 |
-| boost | fault max_on_time_stack | 6 | 2.3 | 6 | 1.2 | 6 | 3.1 |
-| boost | cls_steps | 30 | 3.3 | 30 | 3.2 | 30 | 3.0 |
-| boost | zd_offset | 30 | 4.9 | 30 | 3.5 | 30 | 3.0 |
-| boost | flow | 1 | 2.9 | 1 | 2.2 | 1 | 2.9 |
-| boost | net_10mv | 1 | 2.8 | 1 | 2.6 | 1 | 2.7 |
-| boost | idle_vi0 | 1 | 2.7 | 1 | 2.3 | 1 | 2.6 |
-| boost | on_time | 3 | 1.7 | 3 | 1.3 | 3 | 1.3 |
-| boost | bias_start | 3 | 1.2 | 3 | 0.9 | 3 | 0.9 |
-| boost | vi_loop | 6 | 0.6 | 6 | 0.5 | 6 | 0.6 |
-| boost | logic | 1 | 0.4 | 1 | 0.3 | 1 | 0.4 |
-| boost | fault trim_keep_over_target | 2 | 0.3 | 2 | 0.2 | 2 | 0.3 |
-| boost | cmp_loop | 3 | 0.1 | 3 | 0.1 | 3 | 0.0 |
-| boost | fault ls_width_lost_zero | 7 | 21.4 | 4 | 0.0 | 4 | 0.0 |
-| boost | switches | - | - | 3 | 0.0 | 3 | 0.0 |
-| boost | cls_array extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
+| boost | slow_powerup | 1 | 8.4 | 4 | 9.1 | 4 | 58.2 |
+| boost | trim | 3 | 36.1 | 3 | 45.0 | 3 | 45.7 |
+| boost | zero_detect | 14 | 27.9 | 12 | 28.7 | 14 | 39.0 |
+| boost | cycles | 6 | 28.6 | 6 | 34.6 | 6 | 35.8 |
+| boost | powerup | 16 | 31.8 | 4 | 0.1 | 16 | 35.7 |
+| boost | model | 3 | 17.2 | 3 | 27.7 | 3 | 30.6 |
+| boost | boost | 3 | 18.7 | 3 | 22.6 | 3 | 25.1 |
+| boost | second_edge | 3 | 6.8 | - | - | 4 | 16.5 |
+| boost | efficiency | 3 | 11.2 | 3 | 17.0 | 3 | 15.7 |
+| boost | vi_offset | 30 | 5.3 | - | - | 30 | 7.2 |
+| boost | brownout | - | - | - | - | 3 | 6.6 |
+| boost | timeout | - | - | - | - | 3 | 5.9 |
+| boost | short_clk | 1 | 4.7 | - | - | 1 | 5.2 |
+| boost | zd_offset | 30 | 3.0 | - | - | 30 | 4.6 |
+| boost | ls_offset | 30 | 3.4 | 30 | 4.2 | 30 | 3.9 |
+| boost | idle | 1 | 3.5 | 1 | 4.1 | 1 | 3.8 |
+| boost | vo_reset_ramp | - | - | - | - | 3 | 3.3 |
+| boost | flow | 1 | 2.9 | 1 | 2.2 | 1 | 2.6 |
+| boost | cls_steps | 30 | 3.0 | - | - | 30 | 2.4 |
+| boost | net_10mv | 1 | 2.7 | - | - | 1 | 2.0 |
+| boost | idle_vi0 | 1 | 2.6 | - | - | 1 | 1.9 |
+| boost | fault max_on_time_stack | 6 | 3.1 | - | - | 6 | 1.7 |
+| boost | on_time | 3 | 1.3 | - | - | 3 | 1.4 |
+| boost | bias_start | 3 | 0.9 | 3 | 1.1 | 3 | 1.2 |
+| boost | vi_check | - | - | - | - | 3 | 0.9 |
+| boost | vi_loop | 6 | 0.6 | 6 | 0.7 | 6 | 0.8 |
+| boost | vi_check_threshold | - | - | - | - | 30 | 0.6 |
+| boost | fault trim_keep_over_target | 2 | 0.3 | - | - | 2 | 0.3 |
+| boost | logic | 1 | 0.4 | 1 | 0.3 | 1 | 0.2 |
+| boost | cmp_loop | 3 | 0.0 | 3 | 0.1 | 3 | 0.1 |
+| boost | fault ls_width_lost_zero | 4 | 0.0 | - | - | 4 | 0.0 |
+| boost | switches | 3 | 0.0 | 3 | 0.0 | 3 | 0.0 |
 | boost | vi_conv extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
+| boost | cls_array extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
 | boost | cmp_az extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
-| cls_array | drc | 1 | 0.6 | 1 | 0.4 | 1 | 0.7 |
-| cls_array | cls_steps | 3 | 0.6 | 3 | 0.2 | 3 | 0.6 |
-| cls_array | fault cls_unit_wrong_bit | 2 | 0.1 | 2 | 0.1 | 2 | 0.1 |
-| cls_array | cls_array extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
-| cmp_az | cmp_delay | 3 | 0.5 | 3 | 0.3 | 3 | 0.9 |
-| cmp_az | drc | 1 | 0.4 | 1 | 0.3 | 1 | 0.8 |
-| cmp_az | cmp_az extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
-| vi_conv | vi_conv_offset | 30 | 12.7 | 30 | 3.6 | 30 | 3.7 |
-| vi_conv | drc | 1 | 0.5 | 1 | 0.4 | 1 | 0.6 |
-| vi_conv | vi_conv extraction and LVS | 1 | 0.0 | 1 | 0.0 | 1 | 0.0 |
-| all | | 255 | 287.5 | 255 | 203.3 | 255 | 232.0 |
+| cls_array | drc | 1 | 0.7 | - | - | 1 | 0.5 |
+| cls_array | cls_steps | 3 | 0.6 | - | - | 3 | 0.3 |
+| cls_array | fault cls_unit_wrong_bit | 2 | 0.1 | - | - | 2 | 0.1 |
+| cls_array | cls_array extraction and LVS | 1 | 0.0 | - | - | 1 | 0.0 |
+| cmp_az | drc | 1 | 0.8 | - | - | 1 | 0.4 |
+| cmp_az | cmp_delay | 3 | 0.9 | - | - | 3 | 0.3 |
+| cmp_az | cmp_az extraction and LVS | 1 | 0.0 | - | - | 1 | 0.0 |
+| vi_conv | vi_conv_offset | 30 | 3.7 | - | - | 30 | 5.2 |
+| vi_conv | drc | 1 | 0.6 | - | - | 1 | 0.3 |
+| vi_conv | vi_conv extraction and LVS | 1 | 0.0 | - | - | 1 | 0.0 |
+| all | | 255 | 232.0 | 89 | 197.7 | 301 | 366.3 |
 
-| run | cores | wall minutes | CPU-minutes (user plus system) |
-|---|---|---|---|
-| f9e7a6b | 4 (beside other runs) | 80.3 | 276.2 |
-| b7e88d5 | 8 | 27.3 | 203.4 |
-| b7e88d5 | 2 | 116.5 | 229.5 |
+| run | cores | wall (min) | CPU-minutes | verdict |
+|---|---|---|---|---|
+| b7e88d5 | 2 | 116.5 | 229.5 | SIGNOFF PASS on all four configurations |
+| d177a90 | 2 | stopped after 109 | not measured | unfinished (89 runs, 197.7 run-minutes done) |
+| e82df37 | 6 (beside the run above) | 64.2 | 366.1 | boost SIGNOFF FAIL (ip_trimmed at tt and ss_cold, timeout_cycle at ss_cold); cls_array, cmp_az, vi_conv PASS |
 
-Every run ended SIGNOFF PASS on all four configurations. On 8 cores CI is within its 30-minute
-aim and 2% over its 200 CPU-minutes. Pinned to two cores it took 116.5 minutes, over the
-100-minute aim and 3.5 minutes inside CI's 120-minute stop: its runs took 14% more minutes than
-the same runs on 8 cores, and there is no room for new rows (signoff/pending, ci_time). The cuts,
-with every row, corner and sample kept:
-- The converter runs use the KLU solver (`.option klu` in benches/offchip.inc): about 6% less time
-  in a pair of runs pinned to a core each, with the same timepoints. The block benches keep SPARSE
-  1.3, because KLU's operating points failed at ss_cold (doc/failures.md).
-- The fault ls_width_lost_zero is caught by the new row ls_r_on (the power stage alone, two
-  operating points a corner) instead of eta_100mv, which reran the efficiency bench at three
-  corners on one core (21 minutes).
-- The trim's measuring run ends after the first cycle at the found code instead of measuring the
-  second: ip_trimmed is the same at every corner to the 0.001 mA that the bench prints.
-- The cycles bench runs two periods instead of four: a first cycle from power-up and one after a
-  whole period with 50 us of CLK high. In f9e7a6b's run periods 3 and 4 gave the verdicts of
-  period 2 and its T_phi1 within 0.1 ns, while T_ON drifted by at most 1.1% a period as V_I
-  settled. This is the largest cut (27 minutes, KLU included).
-- vi_conv's own offset bench takes 10 ns steps and a 4.5 us second run, as the converter's
-  vi_offset bench does: every sample's offset within 0.0024 mV, 12.7 to 3.6 minutes.
-
-Each bench keeps signoff's time-out of 30 minutes a run, or its own (trim 45, slow_powerup 40,
-model and flow 20). The longest runs of the 2-core run were the trim at 12.9 minutes a corner
-(search and measuring run), slow_powerup 8.4, boost 6.8 and the model bench 6.5, so every bench
-has at least three times its longest run. Options tried and not used are in doc/failures.md
-(CI run time).
+This landing's rows did not come with cuts that pay for them, and CI is far over its budget: 366
+CPU-minutes against 200, and, from the six-core run's minutes, about 185 minutes on two cores
+against 100 (CI stops at 120). The largest increases are slow_powerup (three corners and a
+late-reference case: 8.4 to 58 minutes, its ss_cold run stopping or running to its 40-minute
+time-out), the model bench's second transistor cycle and idle tail (17 to 31), second_edge's four
+two-cycle cases (6.8 to 16.5), and the check phase in every cycle (cycles 29 to 36, zero_detect 28
+to 39, trim 36 to 46). signoff/pending (ci_time) keeps the item.
 
 ## Use
 

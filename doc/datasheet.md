@@ -140,15 +140,17 @@ at tt, 14.6 mV at ss_cold, 20.1 mV at ff_hot in a DC sweep; 13.3 to 19.1 mV over
 samples at tt) the cycle ends after the check, and phi1 never starts. The check reads "skip" while
 it is off and until its window has passed, so V_I = 0 and 10 mV never pass at any corner (rows
 vi_check_zero, vi_check_10mv). With the generator at 0 V the macro draws 0.197 uA on average from
-V_O at tt (row idle_vi0, limit 0.5 uA), 0.080 uA at ss_cold and 3.16 uA at ff_hot, where leakage
+V_O at tt (row idle_vi0, limit 0.5 uA; 0.205 uA in the CI run of e82df37), 0.080 uA at ss_cold and 3.16 uA at ff_hot, where leakage
 dominates (those two recorded once, not bound). At 10 mV no period conducts (row net_10mv, tt).
 
 **Between the threshold and 30 mV.** There the timer's T_ON can exceed the maximum on-time, which
 then ends the low side, and the high side and zero detection close the cycle as usual. At 20 mV and
-code 63 every corner gives one whole cycle ended by the maximum on-time (row timeout_cycle): T_ON
-13.54, 16.85 and 10.14 us, the high side off at +0.01, -0.78 and +0.79 mA, and a net charge into
-storage of +0.90, +1.82 and -0.07 nC at tt, ss_cold and ff_hot. At ff_hot such a cycle costs
-slightly more than it brings.
+code 63 the maximum on-time ends the low side and the cycle closes whole (row timeout_cycle): T_ON
+13.54 and 10.14 us, the high side off at +0.011 and +0.79 mA, and a net charge into storage of
++0.90 and -0.07 nC at tt and ff_hot in the CI run of e82df37; at ff_hot such a cycle costs slightly
+more than it brings. At ss_cold that CI run stopped at the maximum on-time's trip ("timestep too
+small"); with the bench on the SPARSE solver since, a development run gives a whole cycle there
+(16.85 us, -0.777 mA, +1.82 nC).
 
 **Slow power-up and brown-out.** The level reset (see "Operation") holds act, the low side and the
 high side off below its trip. With V_O ramping from 0 to the corner's V_O in 1 ms and CLK running,
@@ -169,8 +171,8 @@ states, among them a high side on at zero current, do not yet hold at the start 
 **A second CLK edge inside a cycle.** It is held (see "Operation"): every high-side turn-off in the
 run stays within 3 mA and LX within 0.4 V of V_O, and the held request gives one whole cycle after
 the running one ends (row second_edge at tt, edges 1, 2.13, 2.53 and 3.49 us after the first, that
-is in phi1, 0.1 and 0.5 us into the low side and in the high side: worst turn-off 0.285 mA,
-LX - V_O 0.185 V).
+is in phi1, 0.1 and 0.5 us into the low side and in the high side: every turn-off within 0.33 mA,
+LX - V_O at most 0.229 V, CI run of e82df37).
 
 **Short CLK pulses.** Only the rising edge requests a cycle, so 20 ns CLK pulses give one whole
 cycle a period, as the 50% duty clock does (row short_clk, tt).
@@ -200,6 +202,13 @@ ss_cold (0.2258 V), and added the row ls_r_on. Unless a row says otherwise, the 
 code 32 (untrimmed), and efficiency is the energy into storage less all controller energy from
 V_O, over the energy from V_I. It is taken over the periods after the first, which settles the
 auto-zero capacitors.
+
+**This table predates the check-first cycle.** Its figures come from runs C and D, before this
+landing's redesign of the sequencer, the V_I check, the bias and the level reset. The CI run of
+e82df37 (2026-12-22) gives the present design's figures in the README's "Results", with every
+value that moved by more than 0.1% listed there; its new rows (the V_I check, the level reset, the
+brown-out and timeout cycles, the model at 50 mV, LX on the zero_detect runs) are in that table
+only. That run gave no trimmed I_P at tt and ss_cold (see "Open items").
 
 | row | what it is | limit | unit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
@@ -451,13 +460,23 @@ The trim fixes T_ON at the test conditions, not I_P. The following remain in I_P
 
 ## Open items
 
-These items stay in signoff/pending.
-- The sequencer moves the low-side comparator's plate 0.09 to 0.26 ns and the zero-detect threshold
-  step 0.42 to 0.83 ns after their auto-zero switches open, where a few gate delays were meant,
-  though both offset rows are met with this order.
-- The zero-detect comparator's mean offset rises from 1.21 mV at tt to as much as 2.00 mV at the
-  crossed corner ss_hot_low, while its row binds tt alone and zd_error is met at every crossing.
-- On a slow power-up at ff_hot the level reset releases at 0.52 V and the first cycle after it ends
-  with the high side turning off at 15.5 mA, so that corner's run of slow_powerup is bad.
-- CI took 27.3 minutes and 203.4 CPU-minutes on 8 cores in run D, and 116.5 minutes
-  pinned to two cores, against aims of 200 CPU-minutes and 100 minutes on two cores.
+These items stay in signoff/pending, with their figures and the runs that gave them.
+- The trimmed I_P is unmeasured at tt and ss_cold in the CI run of e82df37: the trim search stopped
+  with d_cosim's "time reversal in Icarus Shim VPI" just after a request edge (at ff_hot: code 45,
+  24.668 mA).
+- slow_powerup is missed at ss_cold
+  (the run stopped at the release, or leaves one whole period after it where two are asked for)
+  and at ff_hot (5.13 uA drawn before the release against 5 uA).
+- The power-up bench's upset states do not hold at the start of a run, so the high side on at zero
+  current is not yet exercised; no row measures the maximum high-side time (0.53, 0.68 and
+  0.40 us at tt, ss_cold and ff_hot in a run of the sequencer alone).
+- The level reset's falling trip is not yet set from the blocks' measured minimum V_O at ss_cold,
+  its rising trip there (1.067 V) is 13 mV under that corner's V_O, and it draws 0.59 uA at ff_hot.
+- The V_I check's threshold under mismatch reaches 10.93 mV (3 sigma) at ss_cold; its row binds tt.
+- The sequencer moves the low-side comparator's plate 0.10 to 0.16 ns and the zero-detect
+  threshold step 0.47 to 0.92 ns after their auto-zero switches open, where a few gate delays
+  were meant, though both offset rows are met with this order.
+- The zero-detect comparator's mean offset rises from 1.21 mV at tt to about 2 mV at the crossed
+  corner ss_hot_low; three attempts did not bring it down, and zd_error is met at every crossing.
+- CI took 64.2 minutes and 366 CPU-minutes on six cores for this landing, about 185 minutes on two
+  cores by the same runs' minutes, against aims of 200 CPU-minutes and 100 minutes on two cores.

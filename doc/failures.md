@@ -177,4 +177,6 @@ therefore the number of transistor cycles that CI simulates, not the cost of one
 | The reset's pull-ups and mirror currents grew about 400 times from ss_cold to ff_hot | Currents copied from the diode divider grow exponentially with V_O and the corner | Gate-on-VSS long PMOS for its bias; only the threshold detector copies the divider. Its draw at ff_hot is still 0.58 uA (signoff/pending) |
 | The power-up bench's upset states did not hold (act at 0.36 to 0.41 V after 10 ps under uic) | .ic on MOS-only nodes fixes only where the first solve starts: the unset inner nodes of each gate resolve the latches to the cleared state | Not fixed: .ic on the gates between the latches and a 200 uA push into each latch node for 3 ns did not hold them either (signoff/pending) |
 | The brown-out cycle at V_O 0.98 V stopped ngspice at tt in phi1 ('timestep too small', 2.795 us, step 1.25e-18 s), in the CI run of d177a90 and a development run alike | KLU met a singular matrix at the bias cell's off3 node (the i_zd group's gate line), six warnings before the stop; at 0.99 V, or with SPARSE 1.3 at 0.98 V, the same cycle was whole | The brown-out bench runs SPARSE 1.3 (its cycle then whole at every corner: -0.53 to +0.89 mA, LX at most 0.27 V over V_O); the node itself is on the pending list |
+| The trim search failed at tt and ss_cold in the CI run of e82df37 ('time reversal in Icarus Shim VPI'), though it went on to the same codes as before (24 at tt, last count 126) | Just after each request edge (26.7 ns, at the count clock's next event) ngspice refused a step and went back about 0.6 ns after Icarus had advanced: 'XSPICE time is behind vtime'. The new sequencer's request latch and check phase change the steps there; the landing before never refused a step at that instant | Not fixed: the search's log error stands as the failure it is (signoff/pending) |
+| timeout_cycle stopped ngspice at ss_cold in that CI run ('timestep too small', 20.294 us) at the maximum on-time's trip, where a development run before vi_check's last change had a whole cycle | KLU at the delay line's fourth stage trip, with this step history; the 0.2 us step that cured G5's run at ff_hot does not hold it at ss_cold, and the same deck stopped again alone at the same instant | The timeout bench runs SPARSE 1.3, as the brown-out bench does: whole at every corner (T_ON 13.54, 16.85 and 10.14 us, off at +0.011, -0.777 and +0.793 mA; development runs after the CI run) |
 

@@ -50,17 +50,17 @@ no bench runs it with a mismatch sample.
 
 Figures marked (D) come from the development runs of this landing (`signoff sim`, one bench at one
 corner, 2026-12-21 and 22, the design as committed in d177a90 unless a row says otherwise); the
-others from the CI run of d177a90 named in the README's "Run time".
+others from the CI run of e82df37 (clean clone, six cores, 2026-12-22) named in the README's "Run time".
 
 | # | finding | test | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| G1 | at zero input every edge ran a whole phi1 | idle_vi0 (limit 0.5 uA at tt); vi_check_charge | idle_vi0 0.197 uA (D; 1.24 uA before); one check 2.89 pC | idle_vi0 0.080 uA (D, recorded); 2.53 pC | idle_vi0 3.16 uA (D, recorded, leakage); 3.25 pC |
-| G2 | the level reset tripped anywhere from 0.52 to 1.0 V | vo_reset_ramp (trips, static draw); slow_powerup; brownout at V_O 0.98 V | rise 1.022 V, fall 0.926 V, 68 nA; slow_powerup met (release 874.7 us at 1.038 V, D) | rise 1.067 V, fall 0.949 V, 41 nA; brownout whole (-0.53 mA, LX 0.11 V over V_O, D); slow_powerup missed: released at 1005.5 us, one whole period after it where two are asked for (D, signoff/pending) | rise 1.012 V, fall 0.966 V, 586 nA; slow_powerup missed: 5.13 uA before the release against 5 uA (D, signoff/pending) |
-| G3 | a request edge during conduction cut the high side at 21 mA | second_edge: edges at 1, 2.13, 2.53 and 3.49 us (phi1, 0.1 and 0.5 us into the low side, the high side) | 0 bad cases; worst turn-off 0.285 mA, LX - V_O 0.185 V (D) | not run (a logic case) | not run |
-| G4 | the model was checked where it was fitted | model_ip (200 mV), model_ip_50mv (50 mV); the timer fitted at 100 and 300 mV | -0.10% and +0.15% (D) | -0.11% and +0.30% (D) | -0.09% and +0.16% (D) |
-| G5 | a cycle that the maximum on-time ends had never run | timeout_cycle (20 mV, code 63) | T_ON 13.54 us, off at +0.01 mA, +0.90 nC (D) | 16.85 us, -0.78 mA, +1.82 nC (D) | 10.14 us, +0.79 mA, -0.07 nC (D) |
+| G1 | at zero input every edge ran a whole phi1 | idle_vi0 (limit 0.5 uA at tt); vi_check_charge | idle_vi0 0.205 uA (1.24 uA before); one check 2.89 pC | idle_vi0 0.080 uA (D, recorded); 2.53 pC | idle_vi0 3.16 uA (D, recorded, leakage); 3.25 pC |
+| G2 | the level reset tripped anywhere from 0.52 to 1.0 V | vo_reset_ramp (trips, static draw); slow_powerup; brownout at V_O 0.98 V | rise 1.022 V, fall 0.925 V, 68 nA (D); slow_powerup met (release 874.7 us at 1.038 V) | rise 1.067 V, fall 0.949 V, 41 nA; brownout whole (-0.53 mA, LX 0.11 V over V_O, D); slow_powerup missed: the CI run stopped at the release (1005.4 us); a development run released at 1005.5 us with one whole period after it where two are asked for (D, signoff/pending) | rise 1.012 V, fall 0.966 V, 586 nA (D); slow_powerup missed: 5.13 uA before the release against 5 uA (signoff/pending) |
+| G3 | a request edge during conduction cut the high side at 21 mA | second_edge: edges at 1, 2.13, 2.53 and 3.49 us (phi1, 0.1 and 0.5 us into the low side, the high side) | 0 bad cases; every turn-off within 0.33 mA, LX - V_O at most 0.229 V | not run (a logic case) | not run |
+| G4 | the model was checked where it was fitted | model_ip (200 mV), model_ip_50mv (50 mV); the timer fitted at 100 and 300 mV | -0.101% and +0.145% | -0.113% and +0.304% | -0.094% and +0.155% |
+| G5 | a cycle that the maximum on-time ends had never run | timeout_cycle (20 mV, code 63) | T_ON 13.54 us, off at +0.011 mA, +0.90 nC | the CI run stopped at the maximum on-time's trip ('timestep too small'); with the bench on SPARSE 1.3 since: 16.85 us, -0.777 mA, +1.82 nC (D) | 10.14 us, +0.79 mA, -0.07 nC |
 | G6 | CI cannot finish on a 2-core machine | the run-time table of the README | see the README's "Run time" and signoff/pending (ci_time) | | |
-| G7 | ff_hot is the thin corner | idle at ff_hot; eta_100mv | idle 0.222 uA (D) | | eta_100mv 59.6% against 55% (D; 62.8% before: the reset's 0.59 uA and the check); the next landing's work |
+| G7 | ff_hot is the thin corner | idle after a cycle (model bench); eta_100mv | idle 0.222 uA; eta_100mv 80.70% | idle 0.108 uA; 82.32% | idle 2.99 uA; eta_100mv 59.73% against 55% (62.83% before: the reset's 0.59 uA and the check); the next landing's work |
 
 ## Review of the revisions
 
