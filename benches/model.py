@@ -200,7 +200,7 @@ rlx lx_in lx 3
 
 xbias 0 act i_ls i_zd i_vi i_dly i_check vo 0 bias
 xdly run i_dly tap done limit vo 0 dly
-xchk vi i_check check vi_ready vi_low vo 0 vi_check
+xchk vi i_check check ready pass vo 0 vi_check
 xvi vi i_vi act az_ls cls vi_fb vi_fb vo 0 vi_conv
 xcls cls cls_rst t5 t4 t3 t2 t1 t0 0 cls_array
 xcmpls vref cls i_ls az_ls sel_ls 0 lsoff vo 0 ls_sample ls_sample cmp_az
@@ -213,7 +213,7 @@ cdone done 0 10f
 climit limit 0 10f
 clsoff lsoff 0 15f
 czout zout 0 15f
-cvi_low vi_low 0 10f
+cpass pass 0 10f
 rhalf_top vo half 1meg
 rhalf_bottom half 0 1meg
 
@@ -224,10 +224,7 @@ meas tran t_run when v(run)=v(half) rise=1
 meas tran t_done when v(done)=v(half) rise=1
 let t_phi1 = t_done - t_run
 echo "t_phi1 = $&t_phi1"
-meas tran t_release when v(cls_rst)=v(half) fall=1
 meas tran t_cross when v(cls)=v(vref) rise=1 from=1.5u
-let t_charge = t_cross - t_release
-echo "t_charge = $&t_charge"
 meas tran t_lsoff when v(lsoff)=v(half) rise=1 from=1.5u
 let t_ls_compare = t_lsoff - t_cross
 echo "t_ls_compare = $&t_ls_compare"

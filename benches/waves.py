@@ -172,11 +172,15 @@ def all_turn_offs(w):
     return [float(np.interp(x, w["t"], w["il"])) for x in logic_edges(w, "hsg", "rise")]
 
 
+def pulses(starts, stops):
+    """Each start with the first stop after it (nan where none follows)."""
+    return [(a, min([b for b in stops if b > a], default=np.nan)) for a in starts]
+
+
 def one_cycle_after(w, start, put):
     """Exactly one whole cycle after start: one LS pulse of at least 0.5 us, one HS pulse
     ending within 3 mA of zero, one end of act; the cycle's figures are printed."""
     after = lambda name, edge: [x for x in logic_edges(w, name, edge) if x > start]
-    pulses = lambda starts, stops: [(a, min([b for b in stops if b > a], default=np.nan)) for a in starts]
     ls = pulses(after("lsmon", "rise"), after("lsmon", "fall"))
     hs = pulses(after("hsg", "fall"), after("hsg", "rise"))
     ends = after("act", "fall")
@@ -281,8 +285,8 @@ def report(bench, w):
         offs = all_turn_offs(w)
         put("worst_i_off_ma", 1e3 * max(offs, key=abs) if offs else 0.0)
         # every low side of the run whole: no runt
-        ons, stops = logic_edges(w, "lsmon", "rise"), logic_edges(w, "lsmon", "fall")
-        t_ls = [min([b for b in stops if b > a], default=np.nan) - a for a in ons]
+        ons = logic_edges(w, "lsmon", "rise")
+        t_ls = [b - a for a, b in pulses(ons, logic_edges(w, "lsmon", "fall"))]
         put("shortest_t_on_us", 1e6 * min(t_ls) if t_ls else -1.0)
         whole = (bool(ends) and one_cycle_after(w, ends[0], put) and len(ons) == 2
                  and all(np.isfinite(x) and x >= MIN_T_ON for x in t_ls))
@@ -336,9 +340,7 @@ def report(bench, w):
         put("ls_pulses", r["ls_pulses"])
         if r["i_off"]:
             put("i_off_ma", r["i_off"][0] * 1e3)
-        whole = (not held and r["ls_pulses"] == 1 and r["ends"] == 1 and len(r["i_off"]) == 1
-                 and abs(r["i_off"][0]) <= ZD_LIMIT and r["lx_over"] <= 0.4)
-        put("bad", int(not whole))
+        put("bad", int(held or not whole_cycle(r) or r["lx_over"] > LX_LIMIT))
     elif bench == "idle":
         r = recs[0]
         if not r["whole"]:
