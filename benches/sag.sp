@@ -15,13 +15,8 @@ sag: V_O falls from 1.2 V to 0.5 V and rises back through the storage, CLK runni
 vramp ramp 0 pwl(0 1.2 100u 1.2 1.1m {v_low} 1.3m {v_low} 2.3m 1.2)
 rramp ramp store 1
 
-* the level reset starts released and settled at 1.2 V
-.ic v(xdut.xrst.d6)={1.2*6/7} v(xdut.xrst.d5)={1.2*5/7} v(xdut.xrst.d4)={1.2*4/7}
-.ic v(xdut.xrst.tap)={1.2*3/7} v(xdut.xrst.d2)={1.2*2/7} v(xdut.xrst.d1)={1.2/7}
-.ic v(xdut.xrst.cs)=0.9 v(xdut.xrst.ratio_ok)=0.9 v(xdut.xrst.mirror)=0.1
-.ic v(xdut.xrst.hyst_d)=0 v(xdut.xrst.hyst_ctl)=1.2 v(xdut.xrst.vo_good)=1.2
-.ic v(xdut.xrst.a_m)=0.05 v(xdut.xrst.vref_low)=0 v(xdut.xrst.vref_ok)=1.2
-.ic v(xdut.xrst.nand)=0 v(xdut.xrst.ok)=1.2 v(xdut.vo_low)=0
+* the level reset starts from zero internal nodes at 1.2 V and releases within about 0.1 us
+* (reset_step); .ic values at a fixed V_O left its slow nodes unsettled (the brown-out bench)
 
 .tran 1n 2.5m 0 1u uic
 .control

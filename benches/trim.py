@@ -21,6 +21,15 @@ CLOCK_PHASE_PS = 1730
 MAX_STEP = 1e-6
 MEASURE_AFTER_EDGE = 8e-6
 
+# d_cosim cannot step the logic back. Where SPICE refuses a step after Icarus has run on to its next
+# count-clock event, the shim reports a time reversal of the refused step's length; the runner takes
+# those up to 1 ns (spice_run.harmless_reversal). The search's refusals all lie 20 to 30 ns after a
+# request edge, where act rises and the bias starts: breakpoints every 0.5 ns from 5 to 85 ns after
+# each edge hold the steps there under 1 ns (160 timepoints an edge).
+DENSE_FROM = 5e-9
+DENSE_SPAN = 80e-9
+DENSE_STEP = 0.5e-9
+
 # The first time step is a tenth of the print step: from 1 ns the macro's uic start fails at ss,
 # and a 1 ns print step makes the run five times slower.
 PRINT_STEP = 5e-9
@@ -91,6 +100,14 @@ def network(offchip, logic_drives_trim):
     return static.sub("", text) + "\n* code from the logic, through 100 ohm\n" + drivers
 
 
+def dense_steps():
+    """A breakpoint source: DENSE_STEP apart over DENSE_SPAN, from DENSE_FROM after every request edge."""
+    count = round(DENSE_SPAN / DENSE_STEP)
+    points = " ".join(f"{k * DENSE_STEP * 1e9:g}n {k % 2}m" for k in range(count + 1))
+    return (f"vdense dense 0 pwl({points} {PERIOD * 1e6:g}u 0m) r=0 td={{t_edge+{DENSE_FROM * 1e9:g}n}}\n"
+            "rdense dense 0 1meg")
+
+
 def search_deck(root, head, netlist, offchip, vdd):
     stop = FIRST_EDGE + (SEARCH_EDGES - 1) * PERIOD + 1e-6
     inverted = " ".join(f"trim_bit_n{bit}" for bit in range(5, -1, -1))
@@ -104,6 +121,7 @@ def search_deck(root, head, netlist, offchip, vdd):
 .param vi={VI:g} code=32 t_edge={FIRST_EDGE:g} clk_high=50u
 {network(offchip, True)}
 .include "{root / 'benches/guide.inc'}"
+{dense_steps()}
 
 * logic in Icarus
 Abridge_in [clk lsmon] [request_digital lsmon_digital] threshold_bridge

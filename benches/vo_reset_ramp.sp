@@ -12,22 +12,25 @@ cw a vss 10f
 .ends reset_load
 
 * case a: V_O 0 -> vtop in t_ramp, held t_hold, vtop -> 0 in t_ramp; V_REF 0.4 V through 1 kohm
-* 100 ohm of source; ia reads the cell's draw alone, the load has its own supply branch
+* 100 ohm of source; ia reads the cell's draw alone, ila the load's (its own supply branch)
 va va_src 0 pwl(0 0 {t_ramp} {vtop} {t_ramp+t_hold} {vtop} {2*t_ramp+t_hold} 0)
 rva va_src vo_a 100
 via vo_a vo_a_cell 0
+vila vo_a vo_a_load 0
 vref_a vref_a_src 0 0.4
 rref_a vref_a_src vref_a 1k
 xa reset_a vref_a vo_a_cell 0 vo_reset
-xla reset_a vo_a 0 reset_load
+xla reset_a vo_a_load 0 reset_load
 
-* case b: V_O up as in a and held; V_REF stays at 0 until t_late, then rises to 0.4 V in 1 ms
+* case b: V_O up as in a and held; V_REF stays at 0 until t_late, then rises to 0.4 V in 1 ms;
+* ib reads the cell's draw alone
 .param t_late={t_ramp+0.2m}
 vb vb_src 0 pwl(0 0 {t_ramp} {vtop})
 rvb vb_src vo_b 100
+vib vo_b vo_b_cell 0
 vref_b vref_b_src 0 pwl(0 0 {t_late} 0 {t_late+1m} 0.4)
 rref_b vref_b_src vref_b 1k
-xb reset_b vref_b vo_b 0 vo_reset
+xb reset_b vref_b vo_b_cell 0 vo_reset
 xlb reset_b vo_b 0 reset_load
 
 * case c: V_O up as in a and held; V_REF absent (0 V through 1 kohm)
@@ -57,6 +60,6 @@ cvd vo_d 0 1n
 .tran 0.2u {2*t_ramp+t_hold} 0 0.2u
 .control
 run
-wrdata ramp.txt v(vo_a) v(reset_a) i(via) v(vo_b) v(reset_b) v(vref_b) v(vo_c) v(reset_c) v(vo_d) v(reset_d)
+wrdata ramp.txt v(vo_a) v(reset_a) i(via) v(vo_b) v(reset_b) v(vref_b) v(vo_c) v(reset_c) v(vo_d) v(reset_d) i(vila) i(vib)
 .endc
 .end

@@ -240,7 +240,9 @@ def report(bench, w):
         peak = float(np.max(np.abs(w["il"][before])))
         put("pre_edge_peak_ma", peak * 1e3)
         put("pre_edge_charge_nc", 1e9 * integral(w["t"], w["ist"], w["t"][0], edge))
-        put("act_at_start_v", float(w["act"][0]))
+        # act once the bench's hold of the latch states has let go (5 ns): the t = 0 sample is
+        # the first solve under uic, not the state
+        put("act_at_start_v", float(np.interp(10e-9, w["t"], w["act"])))
         # the upset state ends on its own: act low at the edge, or its first fall after it
         act_high = float(np.interp(edge, w["t"], w["act"] - w["vo"] / 2)) > 0
         falls = [x for x in logic_edges(w, "act", "fall") if x >= edge]

@@ -98,11 +98,21 @@ xtk1 act fresh takeb vo vss seq_nand2
 xtk2 takeb take vo vss seq_inv
 
 * idle: act has been low for about 190 ns (0.3u/40u n into 0.34 pF), so the delay line, the
-* bias start-up, the V_I check and the timers are reset before a held request starts a cycle
-xgap1 actb gapn vo vss seq_slow lslow=40u
+* bias start-up, the V_I check and the timers are reset before a held request starts a cycle.
+* gapn is precharged from actd, act delayed by about 6 ns, not from actb: a held request's cycle
+* starts on gapn's slow fall, and with the precharge on actb, act's own set pulled gapn back up
+* within a nanosecond, removing idle while act was still regenerating (a snap driven by a slow
+* ramp; ngspice stopped there). With actd, take clears req (and so ends sact) before idle falls.
+* The discharge still starts with act's fall: actd rises through the strong p at once.
+xgd1 act actd vo vss seq_slow lslow=12u
+xcgd actd vss cap_cmim w=4u l=4u ; 24 fF: with the 0.3u/12u n about 6 ns (as rdn), far longer than act to take to req's clear
+xgap1 actd gapn vo vss seq_slow lslow=40u
 xcgap gapn vss cap_cmim w=15u l=15u
 xgap2 gapn idle vo vss seq_inv
-xsact1 req idle sactb vo vss seq_nand2
+* a cycle starts only with go clear (ngo high): a held request after an upset with go set and
+* act low (go is cleared only while act is low) otherwise set act before go was cleared, and the
+* cycle went from the check straight to a high side with no low side
+xsact1 req idle ngo sactb vo vss seq_nand3
 xsact2 sactb sact vo vss seq_inv
 
 * act: the cycle, from the request through the check to its end. Set by a request while idle;
@@ -176,8 +186,18 @@ xhm_cap hramp vss cap_cmim w=21.8u l=21.8u ; 0.71 pF
 xhm_sn hsense hramp vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; long L: trip near the NMOS threshold
 xhm_sp hsense hramp vo vo sg13_lv_pmos w=0.3u l=2u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak: caps the crowbar on the slow ramp at a few uA
 xhm_out1 hsense hexpb vo vss seq_inv
-xhm_out2 hexpb hexp vo vss seq_inv
+* hexp also ends a high side that no low side preceded in this phi1 (lsmem low), at once: after an
+* upset into the high side at zero current the blanking let the current reach -6.4 mA
+xhm_out2 hexpb lsmem hexp vo vss seq_nand2
 xhm1 hsph hexp hsmaxb vo vss seq_nand2
+
+* lsmem: the low side ran in this phi1. Not a latch but a charge on 60 fF: set through a p while
+* lsph is high, cleared through an n while go is low, floating (held by the capacitor) in
+* between. Having no loop, it is not flipped with the latches: an upset of the latches into a
+* high side leaves it at its true value (empty unless this phi1's low side ran)
+xlsm_p lsmem lsphb vo vo sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; fills 60 fF within about 1 ns of the low side's start
+xlsm_n lsmem ngo vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; empties it within about 1 ns of go's fall
+xclsm lsmem vss cap_cmim w=6.3u l=6.3u ; 60 fF: by estimate, the p's off leakage (about 1.6 nA at ff_hot) moves it by about 50 mV over the 2 us of phi1 before the low side
 
 * commands to the power stage, held off by power-on clear
 xlc1 lsph porb lscb vo vss seq_nand2
@@ -197,13 +217,19 @@ xdmp3 damp_i damp vo vss seq_inv
 * timing capacitor held at zero outside the low side
 xcr1 lsph cls_rst vo vss seq_inv
 
-* LS comparator: auto-zero in phi1a, plate to CLS one slow stage after the tap
+* LS comparator: auto-zero in phi1a, plate to CLS one slow stage after the tap, and only once
+* the auto-zero line itself has fallen: az_ls drives 40 fF and fell within 0.07 to 0.14 ns of
+* sel_ls when both followed the tap alone
 xtap1 tap tapb vo vss seq_inv
 xazl1 gol tapb azlb vo vss seq_nand2
 xazl2 azlb az_ls vo vss seq_drv
 xtd1 tap td1 vo vss seq_slow lslow=1u
 xtd2 td1 td2 vo vss seq_inv
-xsel1 gol td2 sellb vo vss seq_nand2
+* az_ls read back: azd3 rises a slow stage after the line falls (and falls with it at phi1's start)
+xazd1 az_ls azd1 vo vss seq_inv
+xazd2 azd1 azd2 vo vss seq_slow lslow=1u
+xazd3 azd2 azd3 vo vss seq_inv
+xsel1 gol td2 azd3 sellb vo vss seq_nand3
 xsel2 sellb sel_ls vo vss seq_drv
 
 * ZD comparator: auto-zero until the high side, threshold step one slow stage later
@@ -223,4 +249,7 @@ Cw_hsph hsph vss 8f
 Cw_hs hs vss 2f
 Cw_endx endx vss 3f
 Cw_hramp hramp vss 5f
+Cw_actd actd vss 3f
+Cw_idle idle vss 2f
+Cw_lsmem lsmem vss 2f
 .ends sequencer

@@ -170,8 +170,8 @@ its revisions. What each run showed at each corner is in the project's Review st
      - medium
      - The timer is fitted at 100 and 300 mV (and code 0 at 300 mV for C_LS's load); the model has
        the maximum on-time and the V_I check from their benches and the maximum high-side time at
-       its design value (no row measures it yet), and its idle current is the macro's after a
-       cycle.
+       its design value (0.6 us; the row max_hs_time measures 0.53 to 0.68 us), and its idle
+       current is the macro's after a cycle.
      - model_ip (200 mV), model_ip_50mv (50 mV), every corner
    * - G5
      - A cycle that the maximum on-time ends had never run in the converter; one such run stopped
@@ -190,8 +190,10 @@ its revisions. What each run showed at each corner is in the project's Review st
        exit, draining the storage.
      - high
      - The maximum high-side time; every latch state ends by the timeouts.
-     - second_edge (0.1 and 0.5 us into the low side); the power-up bench's states with the high
-       side on at zero current do not yet hold at the start of a run (signoff/pending)
+     - second_edge (0.1 and 0.5 us into the low side); max_hs_time (the sequencer alone, zero
+       detection never tripping, every corner); upset_restart, whose states now start as set and
+       show a high side on at zero current ending at -6.4 mA, a race into a high side with no low
+       side, and a low side that runs to the maximum on-time (signoff/pending)
    * - H2
      - A short V_I check passes V_I = 0, because the disabled check reads "pass".
      - high

@@ -47,3 +47,13 @@ def test_network_without_the_code_sources_fails(tmp_path):
     broken.write_text("* no code sources here\n")
     with pytest.raises(SystemExit):
         trim.network(broken, True)
+
+
+def test_dense_steps_cover_the_window_after_each_edge():
+    line = trim.dense_steps().splitlines()[0]
+    assert line.startswith("vdense dense 0 pwl(")
+    assert line.endswith("r=0 td={t_edge+5n}")
+    times = [float(x[:-1]) for x in line[len("vdense dense 0 pwl("):line.index(")")].split()[0::2] if x.endswith("n")]
+    steps = {round(b - a, 6) for a, b in zip(times, times[1:])}
+    assert times[0] == 0 and times[-1] == 80 and steps == {0.5}
+    assert f" {trim.PERIOD * 1e6:g}u 0m)" in line

@@ -129,6 +129,7 @@ present options:
 | `.save` of the 14 vectors that the bench writes | The same timepoints and no faster | Not used |
 | KLU in place of SPARSE 1.3 | 108 against 114 s (the review measured 115 against 134 s alone; a pair pinned to a core each, 99.6 against 106.5 s), 3,627 against 3,620 timepoints, and every figure that the bench prints within 0.006% (min(LX) -0.209661 against -0.209673 V the widest) | KLU for the converter runs |
 | KLU in every configuration (trial CI run of 3eba8e2) | The block decks that solve an operating point first failed at ss_cold: on_time and the model's timer deck found no V_REF crossing, because KLU's gmin and source stepping failed on a floating layout net of vi_conv where SPARSE's dynamic gmin stepping completes. The max_on_time_stack fault then failed without its patch | KLU only in the off-chip network that the converter runs include, which start from uic |
+| reltol 5e-4 in the converter runs, with the present design (2026-12-22, runs sharing the machine) | At tt, 200 mV: 3,662 timepoints against 5,932 and about half the time; T_ON +0.004%, I_P +0.007%, the turn-off current +2.6 uA, LX - V_O +1.5 mV. reltol 1e-3 gave 2,993 timepoints and three times those shifts; 2e-4 and 3e-4 gave 4,834 and 4,267. The earlier trial's 'high side never turned off' at 3e-4 did not recur. But with KLU, and then with SPARSE too, runs stopped ('timestep too small', 1.25e-18 s, cause unrecorded): at ss_cold and 50 mV after a step of 0.98 us in the quiet low side, over the LS comparator's trip (8.84 us); and at the maximum on-time's trip at ss_cold (20.37 us) with 2e-4 and 5e-4, with or without a guide there. trtol 7 through xtrtol stopped at 1.43 and 4.69 us | Breakpoints every 100 ns while LSMON is high held the ss_cold run at 50 mV (whole, 4,300 timepoints, T_ON and I_P within 0.002% and the turn-off current within 5.5 uA of the CI run of e82df37), but with them and SPARSE 1.3 a second_edge case stopped at tt (5.80 us, as the held request's idle gap closed) and a cycle at ss_cold and code 63 stopped at 1.44 us with 5e-4 and at 3.54 us with 2e-4. reltol stays 1e-4 and trtol 1 |
 
 Earlier cuts, kept: the timestep guide holds its 20 ns breakpoints only before each CLK edge and
 through phi1 and the high side (a zero_detect run at 200 mV went from 5,596 to 3,625 timepoints);
@@ -174,9 +175,21 @@ therefore the number of transistor cycles that CI simulates, not the cost of one
 | The ratio reset released at 0.53 V at ff_hot | With the output on the tap side, a comparator without headroom left its output to leakage, which read "released" | The output is taken on the VREF side, where without headroom the mirror's leakage holds it in reset |
 | "Timestep too small" at the level reset's trips | The hysteresis loop snapped in one regenerative step that Newton could not follow from a slow ramp's step sizes | The hysteresis switches are driven through a slow inverter into 60 fF, and the reset's ramp bench holds the step to 0.2 us |
 | The reset released 10 us after a V_O step | The pair's source carried about 100 fF of gate, charged by a few nA of tail, and the tap lagged its ratio | A smaller pair, MIM from VO to the pair's source and on the tap, and a low NAND threshold for the ratio's output |
-| The reset's pull-ups and mirror currents grew about 400 times from ss_cold to ff_hot | Currents copied from the diode divider grow exponentially with V_O and the corner | Gate-on-VSS long PMOS for its bias; only the threshold detector copies the divider. Its draw at ff_hot is still 0.58 uA (signoff/pending) |
-| The power-up bench's upset states did not hold (act at 0.36 to 0.41 V after 10 ps under uic) | .ic on MOS-only nodes fixes only where the first solve starts: the unset inner nodes of each gate resolve the latches to the cleared state | Not fixed: .ic on the gates between the latches and a 200 uA push into each latch node for 3 ns did not hold them either (signoff/pending) |
+| The reset's pull-ups and mirror currents grew about 400 times from ss_cold to ff_hot | Currents copied from the diode divider grow exponentially with V_O and the corner | Gate-on-VSS long PMOS for its bias; only the threshold detector copies the divider. Its draw at ff_hot was still 0.58 uA, until the gain stage below: 0.165 uA |
+| The power-up bench's upset states did not hold (act at 0.36 to 0.41 V after 10 ps under uic) | The kit's cap_cmim is 55 mohm into an inner node and then the capacitor: a .ic on the outer node leaves the capacitor empty, so under uic the power-on node, the blanking node and the high-side timer's ramp started near 0 V, the power-on clear ran for some 0.26 us in every upset case and the maximum high-side time was asserted: every earlier upset case was in fact a power-up | Each MIM node is set on both names; the delay line, the check's ramp and the driver chains start where a cycle leaves them; the ten latch nodes are held from bench levels through kit transmission gates released at 5 ns. The eight states then start as described, and the design's own faults in them show (signoff/pending, upset_restart) |
 | The brown-out cycle at V_O 0.98 V stopped ngspice at tt in phi1 ('timestep too small', 2.795 us, step 1.25e-18 s), in the CI run of d177a90 and a development run alike | KLU met a singular matrix at the bias cell's off3 node (the i_zd group's gate line), six warnings before the stop; at 0.99 V, or with SPARSE 1.3 at 0.98 V, the same cycle was whole | The brown-out bench runs SPARSE 1.3 (its cycle then whole at every corner: -0.53 to +0.89 mA, LX at most 0.27 V over V_O); the node itself is on the pending list |
-| The trim search failed at tt and ss_cold in the CI run of e82df37 ('time reversal in Icarus Shim VPI'), though it went on to the same codes as before (24 at tt, last count 126) | Just after each request edge (26.7 ns, at the count clock's next event) ngspice refused a step and went back about 0.6 ns after Icarus had advanced: 'XSPICE time is behind vtime'. The new sequencer's request latch and check phase change the steps there; the landing before never refused a step at that instant | Not fixed: the search's log error stands as the failure it is (signoff/pending) |
+| The trim search failed at tt and ss_cold in the CI run of e82df37 ('time reversal in Icarus Shim VPI'), though it went on to the same codes as before (24 at tt, last count 126) | Just after each request edge (26.7 ns, at the count clock's next event) ngspice refused a step and went back about 0.6 ns after Icarus had advanced: 'XSPICE time is behind vtime'. The new sequencer's request latch and check phase change the steps there; the landing before never refused a step at that instant | Every reversal of that run (22 at tt, 25 at ss_cold, 15 at ff_hot) lay at an edge + 26.73 ns and went back 0.07 to 1.41 ns: the refused steps of a step-halving sequence, where the runner accepts up to 1 ns. The search deck now puts breakpoints every 0.5 ns from 5 to 85 ns after each request edge (160 timepoints an edge), so no step there exceeds 0.5 ns: the searches at tt and ss_cold then logged no reversal and found codes 24 and 9 (development runs of 2026-12-22); the 1 ns bound is unchanged |
 | timeout_cycle stopped ngspice at ss_cold in that CI run ('timestep too small', 20.294 us) at the maximum on-time's trip, where a development run before vi_check's last change had a whole cycle | KLU at the delay line's fourth stage trip, with this step history; the 0.2 us step that cured G5's run at ff_hot does not hold it at ss_cold, and the same deck stopped again alone at the same instant | The timeout bench runs SPARSE 1.3, as the brown-out bench does: whole at every corner (T_ON 13.54, 16.85 and 10.14 us, off at +0.011, -0.777 and +0.793 mA; development runs after the CI run) |
 
+| The LS comparator's plate moved 0.07 to 0.14 ns after its auto-zero line fell, within that line's own edge (open item phase_gap; the ZD threshold step came 0.47 to 0.92 ns after its line) | Both lines followed the delay line's tap through about the same number of gates, and az_ls drives 40 fF of wire | sel_ls waits for az_ls itself, read back through an inverter, a slow stage and an inverter: 0.33, 0.50 and 0.26 ns at tt, ss_cold and ff_hot (sequencer bench, development runs of 2026-12-22); the rows phase_gap_ls and phase_gap_zd hold both gaps at 0.2 ns or more at every corner |
+| The level reset's rising trip at ss_cold, 1.067 V, lay 13 mV under that corner's V_O: on a 1 ms ramp the converter released only after the ramp had ended (slow_powerup) | Mostly not the hysteresis: a_up's 4.5 um2 gate hung on the tap, which the diode divider feeds with some 4 pA at ss_cold, so on a ramp its gate charge pulled the MIM ratio to 0.39 to 0.42 against 3/7 (25 mV low at the tap), and at rest its gate leakage pushed the tap 30 mV high | a_up moves to d4, which gets its own two 30 fF MIMs; the tap's bottom MIM goes from 10 to 8 units with a 3 fF trim; the hysteresis device is one tap device, not two: rising trips 1.008, 1.003 and 1.016 V, falling 0.944, 0.951 and 0.961 V (vo_reset_ramp, development runs of 2026-12-22) |
+| The reset drew up to 15 uA through its trips at ff_hot on a slow ramp, and 0.47 of its 0.58 uA idle there | The ratio comparator's output swings only up to its pair's source, and full gates read it directly: they sat mid-rail for some 10 us on a ramp, and once released left a NAND PMOS half on | A starved gain stage (an NMOS against two 80 um PMOS, a feedback PMOS so that it snaps, a 30 fF MIM) and an inverter before the NAND: the cell's largest 1 us average through its trips 0.71 uA at ff_hot, idle 0.165 uA; slow_powerup at ff_hot drew 2.07 uA before the release (5.13 uA before) |
+| The hysteresis shrank to 46 mV at ff_hot | The NMOS hysteresis switch sat at 0 V and leaked nA at 70 C, as much as the hysteresis current; the mirror diode's gate at 0.03 V did not saturate | Complementary switches on one gate (NMOS on in reset, PMOS once released), the mirror at W/L 0.3/6: 55 mV at ff_hot |
+| In a first cut of that fix the falling trip was 0.84 V | Both hysteresis switches conducted through the transition and shorted the mirror node: negative feedback | As above: one gate, complementary switches |
+| The gain stage's NMOS at W/L 0.15 gave a 0.85 V falling trip at ff_hot | It out-sank its load at the comparator's low level (about 0.1 V) | L = 6 um |
+| After a V_O step to 0.9 V the reset released for 1.5 us at ff_hot | ratio_n, with 6 fF, started at 0.3 V, the next inverter's threshold at ff_hot | 30 fF on ratio_n (the release after a step at ss_cold went from 0.14 to 0.36 us) |
+| The release after a V_O step took 2.5 us at ss_cold | d4 without capacitors of its own held vo_good back | The two MIMs on d4 |
+| The falling trip at tt, 0.937 V, lay under 0.94 V, the lowest V_O at which one cycle was whole at ss_cold (0.93 V: LX 0.41 V over V_O) | The pair matched its currents with the tap on V_REF | The V_REF device 20% narrower than the tap's: 0.944 V at tt; 30% narrower slowed the release after a step at ss_cold to 0.74 us |
+| Upset states 1, 3 and 7 of the power-up bench stopped ngspice ('timestep too small') some 190 ns after a cycle ended, as a held request's cycle started | The idle gap's capacitor was precharged straight from the cycle latch: when gapn's slow fall set act, act's own set pulled gapn back within about a nanosecond and removed the set while the latch was still flipping, a snap that a slow ramp drives | gapn is precharged from act delayed by about 6 ns (a slow stage into 24 fF), so the request is cleared before idle falls: no stop in the upset states at tt, and the gap after a cycle 200.8 ns against 201.1 ns (development runs of 2026-12-22) |
+| In upset state 6 a held request set act while go was still set, and the sequencer entered a high side with no low side (-6.4 mA at its end) | A cycle could start before go had cleared | The cycle's set needs go clear (a NAND3 of req, idle and not go); seen and lsend clear with go |
+| A high side on at zero inductor current after an upset ran its whole blanking (about 60 ns) at -0.1 mA/ns and ended at -6.4 to -6.5 mA, against 3 mA | Nothing told the high side that no low side had run in this cycle | lsmem, a 60 fF MIM charged during the low side and emptied while go is low (a charge, not a latch, so an upset of the latches does not set it), joins the maximum high-side time: a high side with no low side before it in this phi1 ends at once (-0.65 mA in states 5 and 7 at tt). Its gate load on the low-side phase moved the normal turn-off from +0.316 to +0.296 mA and LX - V_O from 0.222 to 0.191 V at 200 mV, tt |
