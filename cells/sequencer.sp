@@ -217,19 +217,13 @@ xdmp3 damp_i damp vo vss seq_inv
 * timing capacitor held at zero outside the low side
 xcr1 lsph cls_rst vo vss seq_inv
 
-* LS comparator: auto-zero in phi1a, plate to CLS one slow stage after the tap, and only once
-* the auto-zero line itself has fallen: az_ls drives 40 fF and fell within 0.07 to 0.14 ns of
-* sel_ls when both followed the tap alone
+* LS comparator: auto-zero in phi1a, plate to CLS one slow stage after the tap
 xtap1 tap tapb vo vss seq_inv
 xazl1 gol tapb azlb vo vss seq_nand2
 xazl2 azlb az_ls vo vss seq_drv
 xtd1 tap td1 vo vss seq_slow lslow=1u
 xtd2 td1 td2 vo vss seq_inv
-* az_ls read back: azd3 rises a slow stage after the line falls (and falls with it at phi1's start)
-xazd1 az_ls azd1 vo vss seq_inv
-xazd2 azd1 azd2 vo vss seq_slow lslow=1u
-xazd3 azd2 azd3 vo vss seq_inv
-xsel1 gol td2 azd3 sellb vo vss seq_nand3
+xsel1 gol td2 sellb vo vss seq_nand2
 xsel2 sellb sel_ls vo vss seq_drv
 
 * ZD comparator: auto-zero until the high side, threshold step one slow stage later

@@ -13,11 +13,12 @@ Each request first runs a V_I check with only the bias core and the check's own 
 starts only when V_I is above the check's threshold (16.7 mV at tt, DC sweep of the cell, schematic),
 so at zero input the macro draws about 0.2 uA. vi_conv and both comparators are auto-zeroed in
 phi1, while the converter is idle. A maximum on-time ends a low side that the timer does not (10.1
-to 16.8 us over the three corners), and a maximum high-side time a high side that zero detection
-does not. A CLK edge during a cycle never ends a low or a high side: it is held, and its cycle
+to 16.8 us over the three corners), and a maximum high-side time (0.40 to 0.68 us) a high side
+that zero detection does not; a high side with no low side before it in its cycle ends at once. A CLK edge during a cycle never ends a low or a high side: it is held, and its cycle
 follows the running one. A level reset referenced to V_REF holds the converter off until V_O rises
-through 1.01 to 1.07 V (over the corners, reset cell alone, schematic) with V_REF valid, and resets
-it as V_O falls through 0.93 to 0.97 V. The timer core (cls_array, vi_conv, cmp_az) is drawn from
+through 1.003 to 1.016 V (over the corners, reset cell alone, schematic) with V_REF valid, and
+resets it as V_O falls through 0.944 to 0.961 V, at or above the 0.94 V at which one cycle was
+still whole at ss_cold. The timer core (cls_array, vi_conv, cmp_az) is drawn from
 the kit's device cells, and every row simulates those three cells from their extracted layouts.
 
 A real-number SystemVerilog model of one cycle (model/boost_cycle.sv, run in Verilator) takes its
@@ -42,6 +43,20 @@ macro's datasheet, with the tester procedure for the trim.
 ```
 
 ## Results
+
+**Latest CI run: commit 86e6883, 2026-12-22** (.ci/run in a clean clone with an empty HOME, all
+eight cores): 70.3 minutes, 426 CPU-minutes, boost SIGNOFF FAIL; cls_array, cmp_az and vi_conv
+PASS. Every converter run at tt whose delay-line tap fell at 2.92485 us stopped ngspice there
+(zero_detect at 100 mV and at code 63, efficiency, timeout, cycles at 30 mV). That run's LS plate
+select, which waited for its auto-zero line, was withdrawn after it: without it the same zero_detect
+and timeout runs are whole (development runs). The commit after it has not had a CI run.
+slow_powerup at ss_cold did not end within its 40-minute time-out, and upset_restart misses upset
+state 4. Figures of that run that are new or moved: ip_trimmed 24.39, 24.27 and 24.67 mA; the level
+reset's rising trip 1.008, 1.003 and 1.016 V and falling trip 0.944, 0.951 and 0.961 V; brownout met
+at every corner; max_hs_time 1.72, 1.93 and 1.47 (the longest normal high side over); model_ip
+-0.122, -0.141 and -0.114%, model_ip_50mv +0.123, +0.278 and +0.133%; boost 86.48, 87.15 and
+71.41%; idle_current 0.230 uA and idle_vi0 0.217 uA at tt; second_edge met at tt (tt, ss_cold,
+ff_hot where three figures are given). The table below is still the CI run of e82df37.
 
 Figures from the CI run of commit e82df37 on 2026-12-22 (.ci/run in a clean clone pinned to six cores, signoff run on every configuration); every figure is from the schematic unless the last column says otherwise.
 

@@ -42,7 +42,7 @@ or at tt, except the check's, which come from the development runs of the vi_che
 | check | rising CLK edge, with act low | act rises; the bias core and vi_check start; vi_check reads "skip" until its own window has passed | ready, 0.26 to 0.43 us after the edge: go rises if V_I is above the threshold (14.6 to 20.1 mV over the corners), else act falls |
 | phi1 | go | the other bias outputs start one group at a time, vi_conv and both comparators auto-zero, C_LS is held at zero | the delay line's done, after T_phi1 = 1.27 to 2.06 us |
 | low side | done | the damping switch opens, the low side turns on and g*V_I charges C_LS | C_LS reaches V_REF (T_ON is about 1.24 us at 200 mV after the trim, at tt), or the maximum on-time (10.1 to 16.8 us) |
-| high side | low-side gate off | the high side turns on as LX rises, and after a blanking time (57 to 79 ns over the three corners) the zero-detect comparator watches LX - V_O | LX - V_O falls to the comparator's threshold, with i_L within 3 mA of zero; or the maximum high-side time (about 0.6 us at tt by design, not measured by a row) |
+| high side | low-side gate off | the high side turns on as LX rises, and after a blanking time (57 to 79 ns over the three corners) the zero-detect comparator watches LX - V_O | LX - V_O falls to the comparator's threshold, with i_L within 3 mA of zero; or the maximum high-side time (0.53, 0.68 and 0.40 us at tt, ss_cold and ff_hot, row max_hs_time, CI run of 86e6883), which also ends at once a high side with no low side before it in this phi1 |
 | idle | end of the high side | act falls and the bias, comparators and vi_conv switch off, while the damping switch (about 1 kohm) holds LX at V_I | the next request |
 
 A CLK edge that comes while a cycle runs never ends the low or the high side: it is held, and
@@ -53,11 +53,13 @@ started the cycle joins that cycle. At V_I = 0 a request costs only the check, a
 
 **Reset and V_REF.** The level reset holds the converter off until three things hold: its
 threshold detector has released (V_O above about 0.4 V), 3/7 of V_O exceeds V_REF, and V_REF is
-above a minimum (0.15 to 0.32 V over the corners). It releases as V_O rises through 1.012 to
-1.067 V and resets as V_O falls through 0.925 to 0.966 V (vo_reset_ramp, schematic, development
-runs). V_REF must be valid (0.4 V) before V_O first reaches 1.08 V and whenever the converter is
-to run: while V_REF is absent or low the macro stays in reset, and it releases within 0.25 us of
-V_REF becoming valid if V_O is above the rising trip (rows reset_late_vref, reset_no_vref,
+above a minimum (0.15 to 0.32 V over the corners). It releases as V_O rises through 1.003 to
+1.016 V and resets as V_O falls through 0.944 to 0.961 V (vo_reset_ramp, schematic, development
+runs of 2026-12-22 on the landed cell): at or above 0.94 V, the lowest V_O at which one converter
+cycle was whole at ss_cold. It draws 73 to 165 nA when released. V_REF must be valid (0.4 V)
+before V_O first reaches 1.0 V and whenever the converter is
+to run: while V_REF is absent or low the macro stays in reset, and it releases once V_REF passes
+its minimum if V_O is above the rising trip (rows reset_late_vref, reset_no_vref,
 slow_powerup_late_vref). A V_O that sags under the falling trip resets the converter; it runs again
 once V_O rises through the rising trip.
 
@@ -460,23 +462,16 @@ The trim fixes T_ON at the test conditions, not I_P. The following remain in I_P
 
 ## Open items
 
-These items stay in signoff/pending, with their figures and the runs that gave them.
-- The trimmed I_P is unmeasured at tt and ss_cold in the CI run of e82df37: the trim search stopped
-  with d_cosim's "time reversal in Icarus Shim VPI" just after a request edge (at ff_hot: code 45,
-  24.668 mA).
-- slow_powerup is missed at ss_cold
-  (the run stopped at the release, or leaves one whole period after it where two are asked for)
-  and at ff_hot (5.13 uA drawn before the release against 5 uA).
-- The power-up bench's upset states do not hold at the start of a run, so the high side on at zero
-  current is not yet exercised; no row measures the maximum high-side time (0.53, 0.68 and
-  0.40 us at tt, ss_cold and ff_hot in a run of the sequencer alone).
-- The level reset's falling trip is not yet set from the blocks' measured minimum V_O at ss_cold,
-  its rising trip there (1.067 V) is 13 mV under that corner's V_O, and it draws 0.59 uA at ff_hot.
-- The V_I check's threshold under mismatch reaches 10.93 mV (3 sigma) at ss_cold; its row binds tt.
-- The sequencer moves the low-side comparator's plate 0.10 to 0.16 ns and the zero-detect
-  threshold step 0.47 to 0.92 ns after their auto-zero switches open, where a few gate delays
-  were meant, though both offset rows are met with this order.
-- The zero-detect comparator's mean offset rises from 1.21 mV at tt to about 2 mV at the crossed
-  corner ss_hot_low; three attempts did not bring it down, and zd_error is met at every crossing.
-- CI took 64.2 minutes and 366 CPU-minutes on six cores for this landing, about 185 minutes on two
-  cores by the same runs' minutes, against aims of 200 CPU-minutes and 100 minutes on two cores.
+These items stay in signoff/pending, with their figures and the runs that gave them. From the CI run
+of 86e6883 (2026-12-22, eight cores; boost SIGNOFF FAIL):
+- slow_powerup at ss_cold did not end within its 40-minute time-out; at tt and ff_hot it is met
+  (release at 853.6 and 781.1 us, draw before it 0.25 and 2.16 uA).
+- upset_restart misses state 4 (the low side on after an upset runs on to the maximum on-time);
+  the other seven upset states and all eight power-up states are met at tt.
+- The LS comparator's plate moves only 0.07 to 0.14 ns after its auto-zero line (row phase_gap_ls);
+  the one attempt at it stopped the simulator at tt and was withdrawn after that run.
+- The level reset's trip under mismatch is not sampled; V_REF arriving late was not run to its end
+  at ss_cold; the V_I check's threshold under mismatch reaches 10.93 mV (3 sigma) at ss_cold.
+- The zero-detect comparator's mean offset rises to about 2 mV at the crossed corner ss_hot_low;
+  three attempts did not bring it down, and zd_error is met at every crossing.
+- CI takes 70 minutes and 426 CPU-minutes on eight cores, and about 195 minutes on two.

@@ -181,7 +181,7 @@ therefore the number of transistor cycles that CI simulates, not the cost of one
 | The trim search failed at tt and ss_cold in the CI run of e82df37 ('time reversal in Icarus Shim VPI'), though it went on to the same codes as before (24 at tt, last count 126) | Just after each request edge (26.7 ns, at the count clock's next event) ngspice refused a step and went back about 0.6 ns after Icarus had advanced: 'XSPICE time is behind vtime'. The new sequencer's request latch and check phase change the steps there; the landing before never refused a step at that instant | Every reversal of that run (22 at tt, 25 at ss_cold, 15 at ff_hot) lay at an edge + 26.73 ns and went back 0.07 to 1.41 ns: the refused steps of a step-halving sequence, where the runner accepts up to 1 ns. The search deck now puts breakpoints every 0.5 ns from 5 to 85 ns after each request edge (160 timepoints an edge), so no step there exceeds 0.5 ns: the searches at tt and ss_cold then logged no reversal and found codes 24 and 9 (development runs of 2026-12-22); the 1 ns bound is unchanged |
 | timeout_cycle stopped ngspice at ss_cold in that CI run ('timestep too small', 20.294 us) at the maximum on-time's trip, where a development run before vi_check's last change had a whole cycle | KLU at the delay line's fourth stage trip, with this step history; the 0.2 us step that cured G5's run at ff_hot does not hold it at ss_cold, and the same deck stopped again alone at the same instant | The timeout bench runs SPARSE 1.3, as the brown-out bench does: whole at every corner (T_ON 13.54, 16.85 and 10.14 us, off at +0.011, -0.777 and +0.793 mA; development runs after the CI run) |
 
-| The LS comparator's plate moved 0.07 to 0.14 ns after its auto-zero line fell, within that line's own edge (open item phase_gap; the ZD threshold step came 0.47 to 0.92 ns after its line) | Both lines followed the delay line's tap through about the same number of gates, and az_ls drives 40 fF of wire | sel_ls waits for az_ls itself, read back through an inverter, a slow stage and an inverter: 0.33, 0.50 and 0.26 ns at tt, ss_cold and ff_hot (sequencer bench, development runs of 2026-12-22); the rows phase_gap_ls and phase_gap_zd hold both gaps at 0.2 ns or more at every corner |
+| The LS comparator's plate moved 0.07 to 0.14 ns after its auto-zero line fell, within that line's own edge (open item phase_gap; the ZD threshold step came 0.47 to 0.92 ns after its line) | Both lines followed the delay line's tap through about the same number of gates, and az_ls drives 40 fF of wire | Tried: sel_ls waiting for az_ls itself, read back through an inverter, a slow stage and an inverter (0.33, 0.50 and 0.26 ns at tt, ss_cold and ff_hot). In the CI run of 86e6883 every converter run at tt whose tap fell at 2.92485 us then stopped ngspice there ('timestep too small'), and without the read-back the same zero_detect and timeout runs were whole: withdrawn, the row phase_gap_ls stays as a listed miss (signoff/pending) |
 | The level reset's rising trip at ss_cold, 1.067 V, lay 13 mV under that corner's V_O: on a 1 ms ramp the converter released only after the ramp had ended (slow_powerup) | Mostly not the hysteresis: a_up's 4.5 um2 gate hung on the tap, which the diode divider feeds with some 4 pA at ss_cold, so on a ramp its gate charge pulled the MIM ratio to 0.39 to 0.42 against 3/7 (25 mV low at the tap), and at rest its gate leakage pushed the tap 30 mV high | a_up moves to d4, which gets its own two 30 fF MIMs; the tap's bottom MIM goes from 10 to 8 units with a 3 fF trim; the hysteresis device is one tap device, not two: rising trips 1.008, 1.003 and 1.016 V, falling 0.944, 0.951 and 0.961 V (vo_reset_ramp, development runs of 2026-12-22) |
 | The reset drew up to 15 uA through its trips at ff_hot on a slow ramp, and 0.47 of its 0.58 uA idle there | The ratio comparator's output swings only up to its pair's source, and full gates read it directly: they sat mid-rail for some 10 us on a ramp, and once released left a NAND PMOS half on | A starved gain stage (an NMOS against two 80 um PMOS, a feedback PMOS so that it snaps, a 30 fF MIM) and an inverter before the NAND: the cell's largest 1 us average through its trips 0.71 uA at ff_hot, idle 0.165 uA; slow_powerup at ff_hot drew 2.07 uA before the release (5.13 uA before) |
 | The hysteresis shrank to 46 mV at ff_hot | The NMOS hysteresis switch sat at 0 V and leaked nA at 70 C, as much as the hysteresis current; the mirror diode's gate at 0.03 V did not saturate | Complementary switches on one gate (NMOS on in reset, PMOS once released), the mirror at W/L 0.3/6: 55 mV at ff_hot |
