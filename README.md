@@ -44,19 +44,21 @@ macro's datasheet, with the tester procedure for the trim.
 
 ## Results
 
-**Latest CI run: commit 86e6883, 2026-12-22** (.ci/run in a clean clone with an empty HOME, all
-eight cores): 70.3 minutes, 426 CPU-minutes, boost SIGNOFF FAIL; cls_array, cmp_az and vi_conv
-PASS. Every converter run at tt whose delay-line tap fell at 2.92485 us stopped ngspice there
-(zero_detect at 100 mV and at code 63, efficiency, timeout, cycles at 30 mV). That run's LS plate
-select, which waited for its auto-zero line, was withdrawn after it: without it the same zero_detect
-and timeout runs are whole (development runs). The commit after it has not had a CI run.
-slow_powerup at ss_cold did not end within its 40-minute time-out, and upset_restart misses upset
-state 4. Figures of that run that are new or moved: ip_trimmed 24.39, 24.27 and 24.67 mA; the level
-reset's rising trip 1.008, 1.003 and 1.016 V and falling trip 0.944, 0.951 and 0.961 V; brownout met
-at every corner; max_hs_time 1.72, 1.93 and 1.47 (the longest normal high side over); model_ip
--0.122, -0.141 and -0.114%, model_ip_50mv +0.123, +0.278 and +0.133%; boost 86.48, 87.15 and
-71.41%; idle_current 0.230 uA and idle_vi0 0.217 uA at tt; second_edge met at tt (tt, ss_cold,
-ff_hot where three figures are given). The table below is still the CI run of e82df37.
+**Latest CI run: commit cbe2262, 2026-12-22** (.ci/run in a clean clone with an empty HOME, pinned to
+two cores): unfinished. It passed CI's 120-minute stop with about 245 of some 440 run-minutes done, and
+had finished 133 runs (332 run-minutes) after 188 minutes, when this was written. In the ended runs whose
+figures were read (trim, efficiency, zero_detect, cycles, boost, idle, model, powerup, slow_powerup,
+bias_start, cmp_loop, vi_loop, flow, logic, switches), every figure met its row but upset_restart's
+state 4, a pending one; slow_powerup at ss_cold, also pending, was still running toward its 40-minute
+time-out, and the mismatch rows were not judged by hand. Figures of that run (tt, ss_cold, ff_hot where three
+are given; schematic): ip_trimmed 24.61, 24.27 and 24.67 mA (codes 25, 9 and 45); eta_100mv 80.65, 82.26
+and 61.74%; boost 86.49, 87.15 and 71.43%; zd_error at 50 to 300 mV within -0.73 to +1.15 mA; model_ip
+-0.101, -0.114 and -0.095%, model_ip_50mv +0.145, +0.304 and +0.155%; idle_current 0.230 uA at tt;
+cycles at 50 and 30 mV 0 bad periods at every corner; powerup_clear met in all eight states;
+slow_powerup released at 853.6 us (tt), 781.1 us (ff_hot) and 957.7 us (tt, V_REF late). The CI run
+of 86e6883 before it (eight cores, 70.3 minutes, 426 CPU-minutes) stopped ngspice in every converter
+run at tt whose delay-line tap fell at 2.92485 us, which cbe2262 cured by withdrawing the LS plate's
+wait for its auto-zero line. The table below is still the CI run of e82df37.
 
 Figures from the CI run of commit e82df37 on 2026-12-22 (.ci/run in a clean clone pinned to six cores, signoff run on every configuration); every figure is from the schematic unless the last column says otherwise.
 

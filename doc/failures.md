@@ -130,6 +130,7 @@ present options:
 | KLU in place of SPARSE 1.3 | 108 against 114 s (the review measured 115 against 134 s alone; a pair pinned to a core each, 99.6 against 106.5 s), 3,627 against 3,620 timepoints, and every figure that the bench prints within 0.006% (min(LX) -0.209661 against -0.209673 V the widest) | KLU for the converter runs |
 | KLU in every configuration (trial CI run of 3eba8e2) | The block decks that solve an operating point first failed at ss_cold: on_time and the model's timer deck found no V_REF crossing, because KLU's gmin and source stepping failed on a floating layout net of vi_conv where SPARSE's dynamic gmin stepping completes. The max_on_time_stack fault then failed without its patch | KLU only in the off-chip network that the converter runs include, which start from uic |
 | reltol 5e-4 in the converter runs, with the present design (2026-12-22, runs sharing the machine) | At tt, 200 mV: 3,662 timepoints against 5,932 and about half the time; T_ON +0.004%, I_P +0.007%, the turn-off current +2.6 uA, LX - V_O +1.5 mV. reltol 1e-3 gave 2,993 timepoints and three times those shifts; 2e-4 and 3e-4 gave 4,834 and 4,267. The earlier trial's 'high side never turned off' at 3e-4 did not recur. But with KLU, and then with SPARSE too, runs stopped ('timestep too small', 1.25e-18 s, cause unrecorded): at ss_cold and 50 mV after a step of 0.98 us in the quiet low side, over the LS comparator's trip (8.84 us); and at the maximum on-time's trip at ss_cold (20.37 us) with 2e-4 and 5e-4, with or without a guide there. trtol 7 through xtrtol stopped at 1.43 and 4.69 us | Breakpoints every 100 ns while LSMON is high held the ss_cold run at 50 mV (whole, 4,300 timepoints, T_ON and I_P within 0.002% and the turn-off current within 5.5 uA of the CI run of e82df37), but with them and SPARSE 1.3 a second_edge case stopped at tt (5.80 us, as the held request's idle gap closed) and a cycle at ss_cold and code 63 stopped at 1.44 us with 5e-4 and at 3.54 us with 2e-4. reltol stays 1e-4 and trtol 1 |
+| reltol 5e-4 again, after the LS plate's wait was withdrawn (cbe2262, `.option reltol=5e-4` after `.option klu` in the off-chip network, a worktree; runs of signoff sim on 2026-12-22) | Every case tried stopped ('timestep too small', 1.25e-18 s, cause unrecorded): cycles and zero_detect at ss_cold and 50 mV at 0.547 us, before the first edge, about where the level reset releases after the uic start (its reset_step is 0.449 us at ss_cold); timeout at ss_cold at 1.434 us, about phi1's end; three of the four second_edge cases at tt at 5.15 to 5.23 us and the trim search at tt at 5.23 us, near the end of the first cycle, where the bias cell's gates go off (the node off3 of the pending row bias_off3 is one held only by switches and 30 fF). With reltol 1e-4 the same cases are whole. So the earlier trial's stops were not the withdrawn slow stage's; high-impedance nodes that the off switches leave are the likelier cause, not found node by node | reltol stays 1e-4; the nodes are for the redesign before the blocks are drawn |
 
 Earlier cuts, kept: the timestep guide holds its 20 ns breakpoints only before each CLK edge and
 through phi1 and the high side (a zero_detect run at 200 mV went from 5,596 to 3,625 timepoints);
