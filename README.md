@@ -48,8 +48,8 @@ macro's datasheet, with the tester procedure for the trim.
 two cores): 232.7 minutes, 460 CPU-minutes, boost SIGNOFF FAIL; cls_array, cmp_az and vi_conv PASS.
 boost failed on the pending items (upset_restart's state 4, phase_gap_ls, slow_powerup at ss_cold to its
 40-minute time-out) and on one more, now pending too: the timeout run at ss_cold stopped ngspice at
-20.2 us. The run passed CI's 120-minute stop with about 245 run-minutes done. Figures of that run (tt, ss_cold, ff_hot where three
-are given; schematic): ip_trimmed 24.61, 24.27 and 24.67 mA (codes 25, 9 and 45); eta_100mv 80.65, 82.26
+20.2 us. At CI's 120-minute stop the run was still going, with about 245 run-minutes done.
+Figures of that run (tt, ss_cold, ff_hot where three are given; schematic): ip_trimmed 24.61, 24.27 and 24.67 mA (codes 25, 9 and 45); eta_100mv 80.65, 82.26
 and 61.74%; boost 86.49, 87.15 and 71.43%; zd_error at 50 to 300 mV within -0.73 to +1.15 mA; model_ip
 -0.101, -0.114 and -0.095%, model_ip_50mv +0.145, +0.304 and +0.155%; idle_current 0.230 uA at tt;
 cycles at 50 and 30 mV 0 bad periods at every corner; powerup_clear met in all eight states;
