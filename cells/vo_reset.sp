@@ -86,7 +86,8 @@ Xc_d4_top vo d4 cap_cmim w=4.5u l=4.5u ; 30 fF, with a_up's gate (some 10 fF to 
 Xc_d4_bottom d4 vss cap_cmim w=4.5u l=4.5u ; 30 fF
 
 * V_REF minimum (c): an NMOS on VREF against a pull-up that still works at 0.6 V of V_O,
-* so that it holds the reset before (a) releases
+* so that it holds the reset before (a) releases on a V_O rise of 2 ms; on a rise of tens of us
+* the long pull-up lags V_O, vref_ok reads valid and the reset lifts for some us
 Xpu_ref1 pu_ref1 vss vo vo sg13_lv_pmos w=0.15u l=80u as=0.054p ad=0.054p ps=1.02u pd=1.02u ; pull-up, four in series
 Xpu_ref2 pu_ref2 vss pu_ref1 vo sg13_lv_pmos w=0.15u l=80u as=0.054p ad=0.054p ps=1.02u pd=1.02u ; in series
 Xpu_ref3 pu_ref3 vss pu_ref2 vo sg13_lv_pmos w=0.15u l=80u as=0.054p ad=0.054p ps=1.02u pd=1.02u ; in series

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading it against the requirements,
 hunting ordinary operation, one limits and mode changes, one budgets. A second reading of the plan
 added three more cases (S1 to S3). Each case below held for the plan and was fixed in it; the last
 column names the bench or run of the project that covers it. F1 to F7 come from the review of the
-first landing, G1 to G7 from the review of the built specification and H1 to H5 from the review of
+first landing, G1 to G7 from the review of the built specification and H1 to H6 from the review of
 its revisions. What each run showed at each corner is in the project's Review status.
 
 .. list-table::
@@ -205,7 +205,7 @@ its revisions. What each run showed at each corner is in the project's Review st
        never resets.
      - high
      - The V_REF-referenced trip is gated by a threshold detector and a V_REF minimum; any
-       unpowered input holds the reset.
+       unpowered input holds the reset on a V_O rise of 2 ms (H6).
      - vo_reset_ramp (V_REF late, V_REF absent), slow_powerup with V_REF late, brownout
    * - H4
      - Strap resistance is as large as the switch, and a capacitance-only extraction hides it.
@@ -218,3 +218,9 @@ its revisions. What each run showed at each corner is in the project's Review st
      - high
      - A table of every bench's minutes from the clean-clone run; a new row comes with its cost.
      - the run-time table in the README
+   * - H6
+     - With V_REF absent, a V_O rise of tens of us releases the reset briefly, and a CLK edge
+       starts a cycle.
+     - low
+     - No requirement binds it; the datasheet says so, and gives LX's range.
+     - reset_no_vref, 2 ms rise

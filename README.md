@@ -16,9 +16,10 @@ phi1, while the converter is idle. A maximum on-time ends a low side that the ti
 to 16.8 us over the three corners), and a maximum high-side time (0.40 to 0.68 us) a high side
 that zero detection does not; a high side with no low side before it in its cycle ends at once. A CLK edge during a cycle never ends a low or a high side: it is held, and its cycle
 follows the running one. A level reset referenced to V_REF holds the converter off until V_O rises
-through 1.003 to 1.016 V (over the corners, reset cell alone, schematic) with V_REF valid, and
-resets it as V_O falls through 0.944 to 0.961 V, at or above the 0.94 V at which one cycle was
-still whole at ss_cold. The timer core (cls_array, vi_conv, cmp_az) is drawn from
+through 1.003 to 1.016 V (over the corners, reset cell alone, schematic) with V_REF valid (V_REF
+absent holds it off only on a slow V_O rise: the datasheet's "Reset and V_REF"), and resets it as
+V_O falls through 0.944 to 0.961 V, at or above the 0.94 V at which one cycle was still whole at
+ss_cold. The timer core (cls_array, vi_conv, cmp_az) is drawn from
 the kit's device cells, and every row simulates those three cells from their extracted layouts.
 
 A real-number SystemVerilog model of one cycle (model/boost_cycle.sv, run in Verilator) takes its

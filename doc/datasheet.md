@@ -57,10 +57,12 @@ above a minimum (0.15 to 0.32 V over the corners). It releases as V_O rises thro
 1.016 V and resets as V_O falls through 0.944 to 0.961 V (vo_reset_ramp, schematic, development
 runs of 2026-12-22 on the landed cell): at or above 0.94 V, the lowest V_O at which one converter
 cycle was whole at ss_cold. It draws 73 to 165 nA when released. V_REF must be valid (0.4 V)
-before V_O first reaches 1.0 V and whenever the converter is
-to run: while V_REF is absent or low the macro stays in reset, and it releases once V_REF passes
-its minimum if V_O is above the rising trip (rows reset_late_vref, reset_no_vref,
-slow_powerup_late_vref). A V_O that sags under the falling trip resets the converter; it runs again
+before V_O first reaches 1.0 V, before V_O starts to rise where V_O can rise faster than in 2 ms,
+and whenever the converter is to run: while V_REF is absent or low the macro stays in reset on a
+V_O rise as slow as row reset_no_vref's (2 ms). A fast V_O rise with V_REF absent releases the
+reset briefly, well below the rising trip, and a CLK edge in that time starts a cycle. Once V_REF
+passes its minimum, the reset releases if V_O is above the rising trip (rows reset_late_vref,
+reset_no_vref, slow_powerup_late_vref). A V_O that sags under the falling trip resets the converter; it runs again
 once V_O rises through the rising trip.
 
 ## Pins
@@ -69,9 +71,9 @@ once V_O rises through the rising trip.
 |---|---|---|---|
 | vo | supply | 1.08 to 1.32 V | storage rail, high-side source and supply of all circuits in the macro |
 | vss | ground | 0 V | low-side source and circuit ground |
-| lx | inout | 0 V to V_O | switch node, to the inductor (up to 0.27 V above V_O in the dead time, row lx_overshoot) |
+| lx | inout | 0 V to V_O | switch node, to the inductor; up to 0.33 V above V_O in the dead time (lx_overshoot_zd and the crossed corners), and about a diode drop below ground after a high side that ends on reverse current |
 | vi | input | 50 to 300 mV | V_I at the input capacitor: vi_conv's and the V_I check's input, and the damping switch's far end |
-| vref | input | 0.4 V | timer reference, loaded by the low-side comparator's sampling charge and the level reset's gates (no DC current); must be valid before V_O first reaches 1.08 V |
+| vref | input | 0.4 V | timer reference, loaded by the low-side comparator's sampling charge and the level reset's gates (no DC current); must be valid before V_O first reaches 1.0 V, and before V_O starts to rise where V_O can rise faster than in 2 ms |
 | clk | input | V_O logic | cycle request, rising edge, 10 kHz |
 | trim5 to trim0 | input | V_O logic | C_LS code from trim_ctl's code[5:0], trim5 the most significant bit |
 | lsmon | output | V_O logic | copy of the low-side gate, high during T_ON, to trim_ctl's ls_mon (20 fF load in the benches) |

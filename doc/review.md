@@ -71,6 +71,7 @@ others from the CI run of e82df37 (clean clone, six cores, 2026-12-22) named in 
 | H3 | a reset referenced to V_REF alone trips wherever V_REF is | reset_late_vref, reset_no_vref at every corner; slow_powerup_late_vref at tt | held until V_REF is valid at every corner; with V_REF at 0.95 ms the converter released at 957.7 us (V_O 1.137 V) and every period after it was whole (D) |
 | H4 | strap resistance hidden by a capacitance-only extraction | none yet | the next landing's (the power stage drawn) |
 | H5 | the new rows cost more than CI can carry | the README's run-time table | see the README's "Run time" |
+| H6 | a fast V_O rise with V_REF absent lifts the reset briefly | none: reset_no_vref rises over 2 ms | no bench; the datasheet states the condition |
 
 The long sag (`make sag`) and slow_powerup at ss_cold: see signoff/pending for what had run.
 
