@@ -45,17 +45,19 @@ macro's datasheet, with the tester procedure for the trim.
 
 ## Results
 
-**Latest CI run: commit cbe2262, 2026-12-22** (.ci/run in a clean clone with an empty HOME, pinned to
-two cores): 232.7 minutes, 460 CPU-minutes, boost SIGNOFF FAIL; cls_array, cmp_az and vi_conv PASS.
-boost failed on the pending items (upset_restart's state 4, phase_gap_ls, slow_powerup at ss_cold to its
-40-minute time-out) and on one more, now pending too: the timeout run at ss_cold stopped ngspice at
-20.2 us. At CI's 120-minute stop the run was still going, with about 245 run-minutes done.
-Figures of that run (tt, ss_cold, ff_hot where three are given; schematic): ip_trimmed 24.61, 24.27 and 24.67 mA (codes 25, 9 and 45); eta_100mv 80.65, 82.26
+**Latest CI run: commit 68c15e4, 2026-12-23** (.ci/run in a clean clone with an empty HOME, pinned to
+two cores): 218.0 minutes, 431 CPU-minutes, exit 0; boost SIGNOFF OPEN (56 of 59 spec items passed,
+the three misses all pending: upset_restart's state 4, phase_gap_ls, and the timeout run at ss_cold,
+which stopped ngspice at 20.2 us); cls_array, cmp_az and vi_conv PASS. slow_powerup at ss_cold ended
+this time, met (release at 939.5 us), after 39.7 of its 40 minutes. CI's 120-minute stop would have
+ended this run. The CI run of cbe2262 before it (two cores, 232.7 minutes, 460 CPU-minutes, boost
+SIGNOFF FAIL) gave the same figures but ran slow_powerup at ss_cold out to its time-out.
+Figures of the run of 68c15e4 (tt, ss_cold, ff_hot where three are given; schematic): ip_trimmed 24.61, 24.27 and 24.67 mA (codes 25, 9 and 45); eta_100mv 80.65, 82.26
 and 61.74%; boost 86.49, 87.15 and 71.43%; zd_error at 50 to 300 mV within -0.73 to +1.15 mA; model_ip
 -0.101, -0.114 and -0.095%, model_ip_50mv +0.145, +0.304 and +0.155%; idle_current 0.230 uA at tt;
 cycles at 50 and 30 mV 0 bad periods at every corner; powerup_clear met in all eight states;
 slow_powerup released at 853.6 us (tt), 781.1 us (ff_hot) and 957.7 us (tt, V_REF late). The CI run
-of 86e6883 before it (eight cores, 70.3 minutes, 426 CPU-minutes) stopped ngspice in every converter
+of 86e6883 (eight cores, 70.3 minutes, 426 CPU-minutes) stopped ngspice in every converter
 run at tt whose delay-line tap fell at 2.92485 us, which cbe2262 cured by withdrawing the LS plate's
 wait for its auto-zero line. The table below is still the CI run of e82df37.
 
