@@ -222,5 +222,5 @@ its revisions. What each run showed at each corner is in the project's Review st
      - With V_REF absent, a V_O rise of tens of us releases the reset briefly, and a CLK edge
        starts a cycle.
      - low
-     - No requirement binds it; the datasheet says so, and gives LX's range.
-     - reset_no_vref, 2 ms rise
+     - No requirement binds it; the datasheet states it and LX's range.
+     - none (reset_no_vref rises over 2 ms)

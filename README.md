@@ -51,7 +51,7 @@ the three misses all pending: upset_restart's state 4, phase_gap_ls, and the tim
 which stopped ngspice at 20.2 us); cls_array, cmp_az and vi_conv PASS. slow_powerup at ss_cold ended
 this time, met (release at 939.5 us), after 39.7 of its 40 minutes. CI's 120-minute stop would have
 ended this run. The CI run of cbe2262 before it (two cores, 232.7 minutes, 460 CPU-minutes, boost
-SIGNOFF FAIL) gave the same figures but ran slow_powerup at ss_cold out to its time-out.
+SIGNOFF FAIL) gave the figures listed here too but ran slow_powerup at ss_cold out to its time-out.
 Figures of the run of 68c15e4 (tt, ss_cold, ff_hot where three are given; schematic): ip_trimmed 24.61, 24.27 and 24.67 mA (codes 25, 9 and 45); eta_100mv 80.65, 82.26
 and 61.74%; boost 86.49, 87.15 and 71.43%; zd_error at 50 to 300 mV within -0.73 to +1.15 mA; model_ip
 -0.101, -0.114 and -0.095%, model_ip_50mv +0.145, +0.304 and +0.155%; idle_current 0.230 uA at tt;

@@ -71,7 +71,7 @@ once V_O rises through the rising trip.
 |---|---|---|---|
 | vo | supply | 1.08 to 1.32 V | storage rail, high-side source and supply of all circuits in the macro |
 | vss | ground | 0 V | low-side source and circuit ground |
-| lx | inout | 0 V to V_O | switch node, to the inductor; up to 0.33 V above V_O in the dead time (lx_overshoot_zd and the crossed corners), and about a diode drop below ground after a high side that ends on reverse current |
+| lx | inout | 0 V to V_O | switch node, to the inductor; up to 0.33 V above V_O in the dead time (lx_overshoot_zd and the crossed corners), and about a diode drop below ground after a high side that ends on reverse current (down to -0.364 V in zero_detect at ss_cold and 50 mV, CI run of 68c15e4, schematic) |
 | vi | input | 50 to 300 mV | V_I at the input capacitor: vi_conv's and the V_I check's input, and the damping switch's far end |
 | vref | input | 0.4 V | timer reference, loaded by the low-side comparator's sampling charge and the level reset's gates (no DC current); must be valid before V_O first reaches 1.0 V, and before V_O starts to rise where V_O can rise faster than in 2 ms |
 | clk | input | V_O logic | cycle request, rising edge, 10 kHz |
